@@ -1,0 +1,32 @@
+* OFCC front end, supply power
+
+.include ../ip/tia_top.spice
+.include photodiode.spice
+.include limstage.spice
+.include loads.spice
+
+.param vdd=3.3 vdd_ls=3.3 vpd=3.3
+.param on2k=0 on5k=1
+
+* front end
+xdut in outn outp zcm zcr sel2k sel5k iref vpd vdd 0 tia_top
+ibias vdd iref pwl(0 0 100n 50u)
+
+* supplies, vdd and the reference ramped from 0
+vsup vdd 0 pwl(0 0 100n {vdd})
+vls vdd_ls 0 {vdd_ls}
+vpdbias vpd 0 {vpd}
+
+* dark photodiode
+xpd in vpd drive photodiode
+vdrive drive 0 0
+
+.control
+shell rm -f power.raw
+set appendwrite
+
+* 5 kOhm, from a supply ramp
+tran 1n 1u
+write power.raw v(vdd) i(vsup) v(sel2k) v(sel5k)
+.endc
+.end

@@ -1,0 +1,43 @@
+* OFCC front end, supply ripple to the differential output
+
+.include ../ip/tia_top.spice
+.include photodiode.spice
+.include limstage.spice
+.include loads.spice
+
+.param vdd=3.3 vdd_ls=3.3 vpd=3.3
+.param on2k=1 on5k=0
+
+* front end
+xdut in outn outp zcm zcr sel2k sel5k iref vpd vdd 0 tia_top
+ibias vdd iref 50u
+
+* supplies, ripple on vdd alone
+vsup vdd 0 {vdd} ac 1
+vls vdd_ls 0 {vdd_ls}
+vpdbias vpd 0 {vpd}
+
+* dark photodiode
+xpd in vpd drive photodiode
+vdrive drive 0 0
+
+.control
+shell rm -f psrr.raw
+set appendwrite
+
+* 2 kOhm
+op
+write psrr.raw v(vdd) v(sel2k) v(sel5k)
+ac dec 40 100k 1G
+write psrr.raw v(outp) v(outn)
+
+* 5 kOhm on the same sample
+alterparam on2k=0
+alterparam on5k=1
+reset
+op
+write psrr.raw v(vdd) v(sel2k) v(sel5k)
+ac dec 40 100k 1G
+write psrr.raw v(outp) v(outn)
+.endc
+.end

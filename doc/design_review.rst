@@ -1,0 +1,87 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and reported only faults that they
+could show. The table keeps each finding, its severity, the fix taken into the plan and the bench
+or run that covers it. A covering run that does not exist yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The replica carries no photocurrent, so a zero bit sits at 0 V differential, on the threshold of a
+       DC-coupled limiting pair, and a +40 mV offset closes the eye.
+     - blocks function
+     - The bench limiting stage is AC-coupled with a time constant of at least 1 us, precharged to the
+       data's mean, and PRBS7 is balanced to one bit. The eye is taken at the limiting stage output.
+     - function bench, rows ``function_tt`` and ``function``
+   * - DR2
+     - With its bulk at vss the nmos X output gains about 0.3 V of threshold, which caps X near 1.40 V at
+       slow_cold and 3.0 V and starves the follower.
+     - blocks every row at slow_cold
+     - The window is written from all four stacks, the pmos output sits in a well tied to X, the follower
+       sources are single long-channel devices and vref comes from a replica of the follower stack.
+     - op bench, project row ``headroom`` (least V_DS - V_DS,sat at every corner), the sf and fs
+       crossings at -40 C and 3.0 V run outside CI, thd at slow_cold
+   * - DR3
+     - At fast_hot R_F falls to 4.5 kOhm while the photodiode stays at 0.5 pF, so the 5 kOhm loop is the
+       least damped one, with 11 to 18 % overshoot at the old C_Z ceiling.
+     - blocks overshoot_5k
+     - C_Z of 200 to 240 fF held by a fixed cap_cmim, zeta at least 0.7 at fast_hot, a quarter-size
+       Z-copy leg, non-dominant time constants at most 300 ps in sum.
+     - loop and step benches at every corner, ss MOS with bcs passives at 85 C run outside CI
+   * - DR4
+     - Cc of 2.5 C_Z over-compensates the 2 kOhm loop, which sees R_F + R_sw + R_X, so its bandwidth
+       falls to about 122 MHz, and to 98 MHz at the budget's +20 %.
+     - blocks bw_2k
+     - Cc near 1.1 C_Z, set by the loop bench for equal margin, with the crossover budgeted with
+       alpha A_B, R_sw and R_X.
+     - ac, step and loop benches at both settings
+   * - DR5
+     - A one-pole Z_t leaves out the mirror and buffer poles (18 to 29 % of bandwidth), and a model
+       taken with both selects low never sees Cc or the closed switch.
+     - blocks model_bw
+     - alpha, beta and A_B get a pole each, Cc has its own enable (ccen), and the model bench
+       characterises with ccen low and high, taking the switches as part of the feedback network.
+     - model bench and its unit test, not built yet (pending)
+   * - DR6
+     - At 80 uA and 0.30 V of mirror overdrive the mirrors give 5.2 to 6.2 pA/rtHz per half, and the
+       total reaches 87 to 103 nA at fast_hot.
+     - risks noise
+     - X-stage current of 50 uA, mirror overdrive near 0.40 V, mirror g_m at most 250 uS at fast_hot,
+       noise budget of 80 nA at fast_hot.
+     - noise bench at every corner; per-device contributions printed once outside CI
+   * - DR7
+     - A half's offset is R_F I_q times the mirror mismatch, and is largest at slow_cold, where a 20-sample
+       worst passes 40 mV with 16 to 22 % probability at the old budget.
+     - risks offset
+     - X-stage current of 50 uA, quarter-size Z-copy leg, pmos mirror at 0.40 V, offset budgeted at
+       slow_cold together with the mirror pole.
+     - offset bench with 20 samples at every corner; 200 samples at slow_cold (``make offset200``)
+   * - DR8
+     - A run whose time axis ends early, or an alter that failed and wrote one plot twice, yields a short
+       settling time and no falling edge.
+     - risks every row at both settings
+     - Every post script checks the number and kind of plots, each plot's stop, both edges, every expected
+       crossing and the select levels, and fails otherwise.
+     - measurement tests: truncated file, short time axis, duplicated plot, missing edge, wrong levels
+   * - DR9
+     - The Z copy carries the loop's error current, not the photocurrent, and a full-size leg slows the
+       mirrors by half again.
+     - minor
+     - A quarter-size Z-copy leg. Later loops sense W.
+     - ac bench prints ``zc_ratio``, the Z-copy current per unit input current at 1 MHz
+   * - DR10
+     - PRBS7 at 155.52 Mb/s is about 50 000 points per setting, and the whole run was 70 to 120
+       CPU-minutes.
+     - minor
+     - psrr is an AC run, the function bench runs the pattern once per setting, the longest run stays
+       within 10 minutes a corner.
+     - the CI run's own timing

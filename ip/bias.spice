@@ -1,0 +1,40 @@
+* OFCC bias
+.subckt bias iref vref vbn vbp vbnc vbpc vdd vss
++ rcl=52u rvu=41u rvd=65u
+* Junction areas are left at 0, so the kit model computes them from w and ng.
+
+* reference diode, cascoded
+xdc iref iref vbn vss sg13_hv_nmos w=4u l=1u ng=1 $ weak diode, its gate biases the cascodes below
+xdn vbn vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 $ two nmos units carry the 50 uA of iref
+
+* pmos unit line
+xsp1 ks1 vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 $ two nmos units, 50 uA
+xcp1 vbp iref ks1 vss sg13_hv_nmos w=4u l=1u ng=1 $ cascode, matches xdc
+xdp vbp vbp vdd vdd sg13_hv_pmos w=32u l=1u ng=8 $ two pmos units as the diode, 50 uA
+
+* pmos cascode line
+xsp2 vbpc vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 $ one nmos unit, 25 uA, no cascode for headroom at 3.0 V
+xdpc vbpc vbpc kpc vdd sg13_hv_pmos w=4u l=0.4u ng=2 $ half the mirror cascode at half its current
+xrpc vdd kpc vss rppd w=0.5u l={rcl} b=0 $ drop that sets the pmos mirror V_DS
+
+* nmos cascode line
+xsn2 vbnc vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4 $ one pmos unit, 25 uA
+xdnc vbnc vbnc knc vss sg13_hv_nmos w=2u l=0.45u ng=2 $ half the mirror cascode at half its current
+xrnc knc vss vss rppd w=0.5u l={rcl} b=0 $ drop that sets the nmos mirror V_DS
+
+* Y reference from a follower replica
+xvp pv pv vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ copy of the pmos follower at its current density
+xrv1 pv vref vss rppd w=0.5u l={rvu} b=0 $ upper part, shorter to set X near the window centre
+xrv2 vref qv vss rppd w=0.5u l={rvd} b=0 $ lower part
+xvn qv qv vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ copy of the nmos follower at its current density
+
+* decoupling
+xcbp vbp vdd cap_cmim w=20u l=20u $ 0.6 pF holds vbp to vdd
+xcbpc vbpc vdd cap_cmim w=20u l=20u $ 0.6 pF holds vbpc to vdd
+xcbn vbn vss cap_cmim w=20u l=20u $ 0.6 pF
+xcbnc vbnc vss cap_cmim w=20u l=20u $ 0.6 pF
+xcv vref vss cap_cmim w=30u l=30u $ 1.35 pF, about 5 MHz with the divider
+
+* wire loads
+xwv vref vss cparasitic c=20f $ route to both Y inputs
+.ends bias

@@ -1,0 +1,53 @@
+* OFCC
+.subckt ofcc x y z w zc vdd vss vbn vbp vbnc vbpc
++ wn2=24u wp2=60u wp1=20u wn1=8u wmn=4u lmn=0.7u wmp=8u lmp=0.6u czw=11u
+* Junction areas are left at 0, so the kit model computes them from w and ng.
+
+* input followers
+xsp np vbp vdd vdd sg13_hv_pmos w=32u l=1u ng=8 $ two pmos units, 50 uA, long for low noise and low V_DS,sat
+xp1 vss y np np sg13_hv_pmos w={wp1} l=0.4u ng=5 $ own well at np, sized with xn1 to set the X-stage 50 uA
+xn1 vdd y nn vss sg13_hv_nmos w={wn1} l=0.45u ng=2 $ sized with xp1 to set the X-stage 50 uA
+xsn nn vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 $ two nmos units, 50 uA
+
+* X output pair
+xn2 dp np x vss sg13_hv_nmos w={wn2} l=0.45u ng=6 $ moderate inversion for gm, so R_X stays under 700 Ohm
+xp2 dn nn x x sg13_hv_pmos w={wp2} l=0.4u ng=12 $ well tied to X, no body effect, 3x nmos width for equal gm
+
+* pmos mirror, input at dp
+xpmi kpi dp vdd vdd sg13_hv_pmos w={wmp} l={lmp} ng=4 $ 0.4 V overdrive at 50 uA, area set by offset
+xpci dp vbpc kpi vdd sg13_hv_pmos w=8u l=0.4u ng=4 $ wide cascode, small V_DS,sat
+xpmo kpo dp vdd vdd sg13_hv_pmos w={wmp} l={lmp} ng=4 $ Z leg, matches input
+xpco z vbpc kpo vdd sg13_hv_pmos w=8u l=0.4u ng=4 $ matches input cascode
+xpmc kpc dp vdd vdd sg13_hv_pmos w={wmp/4} l={lmp} ng=1 $ quarter leg for zc, one finger of the mirror
+xpcc zc vbpc kpc vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ quarter cascode
+
+* nmos mirror, input at dn
+xnmi kni dn vss vss sg13_hv_nmos w={wmn} l={lmn} ng=4 $ 0.4 V overdrive at 50 uA, area set by offset
+xnci dn vbnc kni vss sg13_hv_nmos w=4u l=0.45u ng=4 $ wide cascode, small V_DS,sat
+xnmo kno dn vss vss sg13_hv_nmos w={wmn} l={lmn} ng=4 $ Z leg, matches input
+xnco z vbnc kno vss sg13_hv_nmos w=4u l=0.45u ng=4 $ matches input cascode
+xnmc knc dn vss vss sg13_hv_nmos w={wmn/4} l={lmn} ng=1 $ quarter leg for zc, one finger of the mirror
+xncc zc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter cascode
+
+* Z capacitor
+xczf z vss cap_cmim w={czw} l={czw} $ sets C_Z near 220 fF
+
+* W buffer followers
+xsbp bp vbp vdd vdd sg13_hv_pmos w=64u l=1u ng=16 $ four pmos units, 100 uA
+xbp1 vss z bp bp sg13_hv_pmos w={2*wp1} l=0.4u ng=10 $ twice xp1 at twice the current
+xbn1 vdd z bn vss sg13_hv_nmos w={2*wn1} l=0.45u ng=4 $ twice xn1 at twice the current
+xsbn bn vbn vss vss sg13_hv_nmos w=20u l=1u ng=4 $ four nmos units, 100 uA
+
+* W output pair
+xbn2 vdd bp w vss sg13_hv_nmos w={2*wn2} l=0.45u ng=12 $ twice xn2, about 100 uA quiescent
+xbp2 vss bn w w sg13_hv_pmos w={2*wp2} l=0.4u ng=24 $ well tied to W, twice xp2
+
+* wire loads
+xcwx x vss cparasitic c=15f $ X route to the feedback switches
+xcwz z vss cparasitic c=10f $ Z route, kept short
+xcww w vss cparasitic c=15f $ W route to the output pin
+xcwn vbn vss cparasitic c=10f $ bias line
+xcwp vbp vss cparasitic c=10f $ bias line
+xcwnc vbnc vss cparasitic c=10f $ bias line
+xcwpc vbpc vss cparasitic c=10f $ bias line
+.ends ofcc
