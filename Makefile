@@ -10,9 +10,9 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup drive test bench signoff check offset200 clean
+.PHONY: all setup decks test bench signoff check offset200 plots clean
 
-all: drive
+all: decks
 
 # Set up the Python environment
 setup: $(VENV)/.done
@@ -22,30 +22,37 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-# Write the PRBS7 drive of the function bench
-drive: bench/prbs7.spice
+# Write the generated bench files
+decks: bench/prbs7.spice bench/op.sp
 
 bench/prbs7.spice: bench/prbs7.py
 	cd bench && python3 prbs7.py
+
+bench/op.sp: bench/op_deck.py $(wildcard ip/*.spice)
+	cd bench && python3 op_deck.py
 
 # Run the measurement tests
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run one bench at one corner
-bench: setup drive
+bench: setup decks
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1
 
 # Run the whole sign-off
-signoff: setup drive
+signoff: setup decks
 	signoff run $(CONFIG) -j $(JOBS)
 
 # Run the tests, then the sign-off
 check: test signoff
 
 # Run 200 offset samples at slow_cold, recorded in doc/offset200.md
-offset200: setup drive
+offset200: setup decks
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 200 -j $(JOBS) --out build/offset200 | tee build/offset200.log
+
+# Draw the datasheet curves from the last sign-off run
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/tia/spec --output doc
 
 clean:
 	rm -rf build

@@ -17,12 +17,13 @@ Every deck must use `set appendwrite` and write one plot per analysis into `BENC
 | step | tran | time, v(drive), v(outp), v(outn), v(vdd), v(sel2k), v(sel5k) | 2k,5k |
 | psrr | op, ac | frequency, v(outp), v(outn) | 2k,5k |
 | offset | tran | time, v(outp), v(outn), v(vdd), v(sel2k), v(sel5k) | 5k |
-| power | tran | time, v(vdd), i(vsup) | 5k |
+| power | tran | time, v(vdd), i(vsup), v(sel2k), v(sel5k) | 5k |
+| op | op | v(vdd), v(sel2k), v(sel5k), and the device probes in devices.txt | 5k |
 | thd | tran | time, v(drive), v(outp), v(outn), v(vdd), v(sel2k), v(sel5k) | 5k |
 | function | tran | time, v(drive), v(lop), v(lon), v(vdd), v(sel2k), v(sel5k) | 2k,5k |
 | loop | op, ac, ac | see the loop probe below | 2k,2k,5k,5k |
 
-The ac bench drives `in` with an AC current of 1 A, so outp - outn is the transimpedance in Ohm. The psrr bench puts AC 1 on vdd. The power bench takes the current of the supply source `vsup`, which ngspice gives as negative while it sources. The step and function benches drive the photocurrent from `v(drive)`, which swings from 0 to 1 V with 100 ps edges.
+The ac bench drives `in` with an AC current of 1 A, so outp - outn is the transimpedance in Ohm. The psrr bench puts AC 1 on vdd. The power bench takes the current of the supply source `vsup`, which ngspice gives as negative while it sources. The op bench prints V_DS, V_DS,sat and the drain current of every probed device into `devices.txt` beside its raw file, and `vds_margin_mv` is the least V_DS - V_DS,sat among them. A device with under 1 nA counts as starved, with no margin. The step and function benches drive the photocurrent from `v(drive)`, which swings from 0 to 1 V with 100 ps edges.
 
 ## Options
 

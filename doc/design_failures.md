@@ -1,0 +1,22 @@
+# Design failures
+
+Each entry is a failure that was met while designing, with its cause and the fix that was taken. Figures are from the schematic.
+
+## OFCC and bias
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Phase margin of 52 deg and 17.5 % overshoot at tt, 5 kOhm | Mirror lengths of 1.2 um (nmos) and 0.8 um (pmos) put the mirror-path pole near 530 MHz. | Mirrors shortened to 0.7 um and 0.6 um, C_Z raised to about 220 fF. |
+| X output pmos (xp2) in triode at slow_hot, R_X of 1.1 kOhm | An nmos mirror overdrive of 0.67 V lifted the mirror input node too high. | nmos mirror W/L raised from about 3 to 5.7. |
+| Z mirrors in triode at fast_hot | I_q rises there, and V_DS,sat outgrew the fixed cascode drop. | Wider mirrors and a longer cascode rppd (52 um). |
+| pmos cascode bias device in triode at slow_cold | A stacked diode left only 0.1 V at 3.0 V. | That cascode was removed, and the unit sink drives the diode directly. |
+| X at the low edge of its window | Equal halves of the vref divider put X about 0.15 V under the centre. | Divider split 41 um over 65 um. |
+| Every mismatch seed gave the same result in a hand-run deck | The corner header set seed 1 ahead of the deck's own seed option. | Seeds are drawn by the sign-off's samples, and hand-run mismatch decks leave the seed out of the header. |
+
+## Feedback network and bench fixtures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| C_X reached 100 fF | Switches of 30 um and 12 um dominate the X capacitance. | Switches of 25 um and 10 um, 85 fF with the 2 kOhm path on and 161 Ohm at slow_cold. |
+| The 5 kOhm path read as open in a sweep | `alterparam a=1 b=2` on one line sets only the first parameter. | One alterparam per line in every bench. |
+| Limiting stage gain of only 27 dB | These short-channel pairs give about 6 /V of g_m per uA. | Larger loads at a lower current, which keeps the load on each TIA output at 0.2 pF. |
