@@ -1,6 +1,6 @@
 * OFCC bias
 .subckt bias iref vref vbn vbp vbnc vbpc vdd vss
-+ rcl=52u rvu=41u rvd=65u
++ rcp=52u rcn=45.5u rvu=37u rvd=67u
 * Junction areas are left at 0, so the kit model computes them from w and ng.
 
 * reference diode, cascoded
@@ -15,16 +15,18 @@ xdp vbp vbp vdd vdd sg13_hv_pmos w=32u l=1u ng=8 $ two pmos units as the diode, 
 * pmos cascode line
 xsp2 vbpc vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 $ one nmos unit, 25 uA, no cascode for headroom at 3.0 V
 xdpc vbpc vbpc kpc vdd sg13_hv_pmos w=4u l=0.4u ng=2 $ half the mirror cascode at half its current
-xrpc vdd kpc vss rppd w=0.5u l={rcl} b=0 $ drop that sets the pmos mirror V_DS
+xrpc vdd kpc vss rppd w=0.5u l={rcp} b=0 $ drop that sets the pmos mirror V_DS
 
 * nmos cascode line
 xsn2 vbnc vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4 $ one pmos unit, 25 uA
-xdnc vbnc vbnc knc vss sg13_hv_nmos w=2u l=0.45u ng=2 $ half the mirror cascode at half its current
-xrnc knc vss vss rppd w=0.5u l={rcl} b=0 $ drop that sets the nmos mirror V_DS
+* The diode runs at a higher current density than the cascode, so vbnc rises with the overdrive at fast_hot
+* while the shorter resistor keeps the cascode out of triode at slow_cold.
+xdnc vbnc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter of the mirror cascode at 25 uA, overdrive tracks the mirror
+xrnc knc vss vss rppd w=0.5u l={rcn} b=0 $ drop that sets the nmos mirror V_DS with its source resistor
 
 * Y reference from a follower replica
 xvp pv pv vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ copy of the pmos follower at its current density
-xrv1 pv vref vss rppd w=0.5u l={rvu} b=0 $ upper part, shorter to set X near the window centre
+xrv1 pv vref vss rppd w=0.5u l={rvu} b=0 $ upper part, shorter to set X near the window centre at slow_hot
 xrv2 vref qv vss rppd w=0.5u l={rvd} b=0 $ lower part
 xvn qv qv vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ copy of the nmos follower at its current density
 

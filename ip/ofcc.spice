@@ -1,6 +1,6 @@
 * OFCC
 .subckt ofcc x y z w zc vdd vss vbn vbp vbnc vbpc
-+ wn2=24u wp2=60u wp1=20u wn1=8u wmn=4u lmn=0.7u wmp=8u lmp=0.6u czw=11u
++ wn2=24u wp2=60u wp1=20u wn1=8u wmn=7.5u lmn=1u wmp=8u lmp=0.6u czw=10.5u
 * Junction areas are left at 0, so the kit model computes them from w and ng.
 
 * input followers
@@ -22,15 +22,23 @@ xpmc kpc dp vdd vdd sg13_hv_pmos w={wmp/4} l={lmp} ng=1 $ quarter leg for zc, on
 xpcc zc vbpc kpc vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ quarter cascode
 
 * nmos mirror, input at dn
-xnmi kni dn vss vss sg13_hv_nmos w={wmn} l={lmn} ng=4 $ 0.4 V overdrive at 50 uA, area set by offset
+* The source resistors cut the mirror noise and the threshold part of its mismatch by about 1.3.
+* Their drop is paid back by the lower overdrive of the wider devices, so dn stays where xp2 needs it.
+xnmi kni dn sni vss sg13_hv_nmos w={wmn} l={lmn} ng=4 $ 1 um long for offset at -40 C, W/L 7.5 keeps dn low
+xrni sni vss vss rppd w=3u l=10.6u b=0 $ 0.93 kOhm degeneration, 3 um wide for matching
 xnci dn vbnc kni vss sg13_hv_nmos w=4u l=0.45u ng=4 $ wide cascode, small V_DS,sat
-xnmo kno dn vss vss sg13_hv_nmos w={wmn} l={lmn} ng=4 $ Z leg, matches input
+xnmo kno dn sno vss sg13_hv_nmos w={wmn} l={lmn} ng=4 $ Z leg, matches input
+xrno sno vss vss rppd w=3u l=10.6u b=0 $ matches input degeneration
 xnco z vbnc kno vss sg13_hv_nmos w=4u l=0.45u ng=4 $ matches input cascode
-xnmc knc dn vss vss sg13_hv_nmos w={wmn/4} l={lmn} ng=1 $ quarter leg for zc, one finger of the mirror
+xnmc knc dn snc vss sg13_hv_nmos w={wmn/4} l={lmn} ng=1 $ quarter leg for zc, one finger of the mirror
+xrnc snc vss vss rppd w=0.5u l=6.93u b=0 $ four times the degeneration for the quarter leg
 xncc zc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter cascode
 
 * Z capacitor
-xczf z vss cap_cmim w={czw} l={czw} $ sets C_Z near 220 fF
+* The series resistor puts a zero near 550 MHz against the X pole, so the 5 kOhm loop keeps 60 deg at fast_hot.
+* Its rppd and cap_cmim follow the corners of R_F and C_Zf, so the zero stays near a fixed multiple of the crossover.
+xrzf z zf vss rppd w=1u l=6.5u b=0 $ 1.7 kOhm, zero against the X pole
+xczf zf vss cap_cmim w={czw} l={czw} $ 165 fF, with the zero sets the crossover for bw_5k 130 MHz at slow_hot
 
 * W buffer followers
 xsbp bp vbp vdd vdd sg13_hv_pmos w=64u l=1u ng=16 $ four pmos units, 100 uA

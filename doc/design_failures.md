@@ -20,3 +20,15 @@ Each entry is a failure that was met while designing, with its cause and the fix
 | C_X reached 100 fF | Switches of 30 um and 12 um dominate the X capacitance. | Switches of 25 um and 10 um, 85 fF with the 2 kOhm path on and 161 Ohm at slow_cold. |
 | The 5 kOhm path read as open in a sweep | `alterparam a=1 b=2` on one line sets only the first parameter. | One alterparam per line in every bench. |
 | Limiting stage gain of only 27 dB | These short-channel pairs give about 6 /V of g_m per uA. | Larger loads at a lower current, which keeps the load on each TIA output at 0.2 pF. |
+
+## Corner margins, second pass
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 10.8 % overshoot and 58 deg of margin at fast_hot, 5 kOhm | The X pole (0.5 pF photodiode against R_X and R_F) sat too near the crossover where I_q is highest and C_Z lowest. | A 1.7 kOhm rppd in series with C_Zf puts a zero near 550 MHz against the X pole, and C_Zf went from 11 to 10.5 um square. |
+| bw_5k of 114 MHz at slow_hot once the zero was added | A 2.2 kOhm zero resistor over-damped the slow corners. | 1.7 kOhm and C_Zf of 10.5 um. |
+| Offset of 39 mV, worst of 20 samples at slow_cold | A wider nmos mirror at nearly the same length hardly helped (35 mV without degeneration). | Mirror length 1 um at W/L 7.5 with 0.93 kOhm rppd degeneration: 30.4 mV. |
+| Margin fell to 59 deg with the 1 um mirror | The larger gate capacitance slowed the mirror pole. | Zero resistor from 5 um to 6.5 um of rppd. |
+| xp2 left 108 mV of V_DS margin at slow_hot | The degeneration drop lifted the nmos mirror input node. | Wider mirror with a lower overdrive, and vref 25 mV higher. |
+| xnmi left 106 mV of V_DS margin at fast_hot | The cascode line set a fixed mirror V_DS while I_q and V_DS,sat peak there. | A weaker cascode diode whose V_GS rises with the overdrive, and a shorter rppd. |
+| xnci left 99.6 mV of V_DS margin at slow_cold | The nmos cascode's drop was set for the fast corner. | The same cascode line change, 159 mV at slow_cold. |
