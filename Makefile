@@ -10,7 +10,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks test bench signoff check offset200 plots clean
+.PHONY: all setup decks test bench signoff check offset200 crossings plots clean
 
 all: decks
 
@@ -49,6 +49,10 @@ check: test signoff
 # Run 200 offset samples at slow_cold, recorded in doc/offset200.md
 offset200: setup decks
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 200 -j $(JOBS) --out build/offset200 | tee build/offset200.log
+
+# Run the short benches at the crossings, recorded in doc/crossings.md
+crossings: setup decks
+	signoff sim bench/crossings.toml op ac step loop --corner slow_cold,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 # Draw the datasheet curves from the last sign-off run
 plots: setup

@@ -85,3 +85,61 @@ or run that covers it. A covering run that does not exist yet is listed in ``sig
      - psrr is an AC run, the function bench runs the pattern once per setting, the longest run stays
        within 10 minutes a corner.
      - the CI run's own timing
+
+Compensation zero on Z
+----------------------
+
+The second pass on the OFCC put an rppd in series with C_Zf, a change to the plan's Z node. It was
+reviewed in the same way by a reviewer who had only the specification, the plan and a note of the
+change. The reviewer worked the loop equation of the plan with kit values of R_zf and C_Zf at each
+corner and assumed R_X, C_in and the switch resistances, so the absolute figures of the review rest on
+those assumptions. The table keeps its findings beside the transistor-level runs that answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Z1
+     - Cc sits beside the zero branch and lowers its pole, so the 2 kOhm loop would gain about half the
+       phase of the 5 kOhm one, 57.5 deg and 10.2 % overshoot at fast_hot by hand.
+     - risks overshoot_2k
+     - None taken. The loop bench gives 60.8 deg for both the 2 kOhm and the 5 kOhm main loop at
+       fast_hot, and the step bench 7.5 % and 7.7 %, so the loops stay balanced on transistors. An rppd
+       in series with Cc (R_cc Cc = R_zf C_Zf) remains the fix if extraction separates them.
+     - loop and step benches at every corner, both settings
+   * - Z2
+     - A one-pole Z_t has no phase lead and overpredicts the 5 kOhm bandwidth at slow_hot by 9 to 21 %.
+     - blocks model_bw
+     - The model carries the R_zf and C_Zf branch, and Cc with its switch, as Z-port elements with kit
+       values at each corner.
+     - model bench, not built yet (pending)
+   * - Z3
+     - 60.8 deg at fast_hot implies 500 to 600 ps of non-dominant time constants, twice the plan's
+       300 ps, and the margin stays under the plan's 65 deg.
+     - risks stability, overshoot
+     - Open. The locked stability row (45 deg) and the overshoot rows hold at every corner and at the
+       crossings, with 9.2 % at ss_bcs_hot the closest. The non-dominant poles are to be measured on the
+       model bench.
+     - loop bench, crossings run (doc/crossings.md)
+   * - Z4
+     - Extraction adds capacitance on Z and X, and a C_Zf trimmed to hold C_Z without R_zf moves the
+       zero, so overshoot could grow from 7.0 to 8.4 % (5 kOhm) at fast_hot.
+     - risks overshoot rows
+     - R_zf C_Zf is held constant when C_Zf is trimmed, and the margin is judged on the extracted core.
+     - step and loop benches on the extracted core, once it is drawn (pending)
+   * - Z5
+     - Noise of 92.3 nA at fast_hot is over the plan's 80 nA budget, and R_zf adds only 0.2 nA of it.
+     - risks noise
+     - Open. The row (100 nA) holds at every corner, and the per-device contributions are still to be
+       printed.
+     - noise bench; per-device contributions (pending)
+
+The review found sound: the rppd capacitance of R_zf (1.08 fF, under 0.4 % on the zero), the zero
+against the crossover (a ratio of 5.2 to 5.6 over the corners), the step tail (the zero is cancelled by a
+closed-loop pole, 1 % settling within 8 ns), slewing of Z (at most 16 uA against 50 uA of class-AB
+current), a second crossover above the zero (none), and the supply rejection of a 5 % R_zf mismatch.

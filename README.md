@@ -1,0 +1,104 @@
+# OFCC transimpedance front end
+
+This IP is the pseudo-differential transimpedance front end for the photodiode input of an optical-link receiver in IHP SG13G2. Two operational floating current conveyors (OFCC) work as current-feedback transimpedance amplifiers. The main one takes the photodiode at its X input. The replica carries a cap_cmim dummy equal to the photodiode capacitance, so ripple from the shared 3.3 V SerDes rail and common-mode disturbances cancel in the differential output. Gains of 2 kOhm and 5 kOhm come from rppd feedback strings switched by static pins. Every device is sg13_hv, and the block runs from 3.0 to 3.6 V over -40 to 85 C.
+
+```
+          vpd (quiet bias)
+           |                 |
+      photodiode        dummy 0.5 pF (cap_cmim)
+           |                 |
+  in ------+                 +------ xr
+           |                 |
+     +-----X-----+     +-----X-----+
+ +-->Y main OFCC |     | replica   Y<--+
+ |   | W   Z  ZC |     | ZC  Z   W |   |
+ |   +-+---+--+--+     +--+--+---+-+   |
+ |     |   |  +-> zcm  zcr <-+ |   |   |
+ |   tia_fb (2k/5k, Cc)   tia_fb (2k/5k, Cc)
+ |     |                           |   |
+ |   outn                        outp  |
+ +---------------- vref ---------------+
+                    |
+                  bias <-- iref (50 uA)          sel2k, sel5k: static pins
+```
+
+A photocurrent into `in` raises `outp - outn` by the transimpedance. Both outputs drive the limiting stage of the receiver through its AC coupling.
+
+## Results
+
+Every figure below comes from the schematic (tia_core and bias as transistors, nothing extracted yet). They were made by the CI run of commit 73002fb, `signoff run signoff/tia.toml`, which ended SIGNOFF OPEN because the model row is not built. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | 2.498 | 2.499 | 2.496 | 2.496 |
+| bandwidth, 2 kOhm (MHz) | at least 120 | 183.0 | 139.1 | 132.7 | 236.7 |
+| bandwidth, 5 kOhm (MHz) | at least 120 | 188.8 | 140.6 | 138.6 | 246.9 |
+| input-referred noise, 5 kOhm (nA rms) | at most 100 | 83.6 | 71.9 | 88.4 | 92.3 |
+| settling to 1 %, 2 kOhm (ns) | at most 15 | 5.06 | 5.15 | 5.08 | 5.08 |
+| settling to 1 %, 5 kOhm (ns) | at most 15 | 3.32 | 5.46 | 4.96 | 4.73 |
+| overshoot, 2 kOhm (%) | at most 10 | 1.43 | 0.01 | 0.10 | 7.48 |
+| overshoot, 5 kOhm (%) | at most 10 | 0.76 | 0.00 | 0.00 | 7.74 |
+| 10 MHz supply rejection (dB) | at least 30 | 48.4 | 40.3 | 39.1 | 46.8 |
+| differential offset, 5 kOhm (mV) | at most 40 | 29.7 | 30.4 | 28.0 | 27.9 |
+| power at 3.3 V, 27 C (mW) | at most 20 | 4.54 | | | |
+| PRBS7 eye at the limiting stage (%) | at least 50 | 97.8 | 97.7 | 97.2 | 95.4 |
+| worst phase margin of four loops (deg) | at least 45 | 66.3 | 69.1 | 68.2 | 60.8 |
+| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | -58.9 | -41.8 | -40.3 | -61.9 |
+| noise, stretch (nA rms) | at most 70 | 83.6 | 71.9 | 88.4 | 92.3 |
+| least V_DS - V_DS,sat, project row (mV) | at least 100 | 176 | 159 | 129 | 129 |
+| model bandwidth error (%) | at most 10 | not built | | | |
+
+The noise stretch row is missed at every corner, and it gates nothing. The model row is open in `signoff/pending`, together with the layout and the other parts not built yet. The extracted figures that the specification asks for will replace these once the core is drawn.
+
+## Running it
+
+You need the tools below on PATH, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`).
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: it runs every bench at every corner and mismatch sample and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
+| ngspice 45 | every bench, with the kit's OSDI models |
+| Python 3 with venv | the measurement code (numpy, scipy), its tests (pytest) and the plots (matplotlib), installed by `make setup` |
+| KLayout, Magic, Netgen | the layout of the core, once it is drawn |
+
+Set up the Python environment, then run the tests and the whole sign-off:
+
+```
+make setup
+make check
+```
+
+`bash .ci/run` does the same from a clean clone and prints the open items at the end. While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`, and `make offset200` runs 200 offset samples at slow_cold.
+
+## Blocks
+
+| File | Block |
+|---|---|
+| `ip/ofcc.spice` | OFCC: class-AB translinear Y-to-X follower, cascoded Z mirrors with a quarter-size Z-copy leg, fixed Z capacitor, class-AB Z-to-W buffer |
+| `ip/tia_fb.spice` | feedback network: 2 kOhm (4 units) and 5 kOhm (10 units) rppd strings, a switch at the X end of each, Cc with its own switch |
+| `ip/tia_core.spice` | main and replica OFCC with their feedback networks, the block that will be drawn |
+| `ip/bias.spice` | cascoded mirrors from iref for every OFCC current source, and vref from a replica of the follower stack |
+| `ip/tia_top.spice` | tia_core, bias and the replica's dummy capacitor |
+| `bench/` | one ngspice deck per figure, the bench photodiode, the limiting stage and the front-end loads |
+| `measure/` | the measurement code that the decks' post scripts run, see `measure/README.md` |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `doc/` | datasheet, design review, design failure notes, plots |
+
+## Ports of tia_top
+
+| Port | Direction | Function |
+|---|---|---|
+| in | input | photodiode anode, X of the main OFCC |
+| outn | output | W of the main OFCC |
+| outp | output | W of the replica OFCC |
+| zcm, zcr | output | Z-copy currents of the main and the replica |
+| sel2k, sel5k | input | static 0 or vdd, each selects its feedback string |
+| iref | input | 50 uA reference current into the pin |
+| vpd | input | return of the dummy capacitor, tied to the photodiode cathode bias |
+| vdd, vss | supply | 3.0 to 3.6 V, ground |
+
+sel5k alone gives 5 kOhm and sel2k alone gives 2 kOhm. Both high give about 1.43 kOhm, which is not specified. Both low open the loop. Cc is enabled by sel2k inside tia_top.
+
+## Open items
+
+`signoff/pending` lists every figure not yet met and every part not yet built, with its reason. CI prints it at the end of every run.

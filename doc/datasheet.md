@@ -1,0 +1,44 @@
+# OFCC transimpedance front end, datasheet
+
+The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. The figures of every specified row, at every corner, are in the results table of the README. The curves below come from the same run.
+
+## Operation
+
+Each half is an operational floating current conveyor (OFCC) closed as a current-feedback transimpedance amplifier. The photocurrent enters X, the low-impedance input of the class-AB translinear follower. The output pair of that follower passes the X current into two cascoded mirrors, whose outputs meet at the high-impedance Z node. A class-AB buffer copies Z to W, and the feedback string returns W to X. The loop crossover is set by the feedback resistance and the Z capacitance, so the bandwidth changes little between the two gain settings.
+
+The main half takes the photodiode, and the replica half takes a cap_cmim dummy of the same 0.5 pF. Ripple on vdd and common-mode disturbances reach both halves alike and cancel in `outp - outn`. A photocurrent flowing into `in` raises `outp - outn`.
+
+| Gain code | sel2k | sel5k | Transimpedance |
+|---|---|---|---|
+| 2 kOhm | vdd | 0 | 2 kOhm string and its switch, Cc enabled |
+| 5 kOhm | 0 | vdd | 5 kOhm string and its switch |
+| both | vdd | vdd | about 1.43 kOhm, not specified |
+| open | 0 | 0 | loop open, for characterisation only |
+
+Drive the select pins as static levels. The switches sit at the X end of each string, at the virtual ground, so their resistance does not move with the signal. The 2 kOhm switch is 2.5 times as wide as the 5 kOhm one, so the switch resistance cancels in the 5:2 gain ratio, which needs no trim.
+
+## Bias
+
+Feed 50 uA into `iref`. The bias block mirrors it into every OFCC current source through cascoded lines, with the nmos lines referred to vss and the pmos lines referred and decoupled to vdd. vref, the Y voltage of both halves, comes from a copy of the follower stack and tracks the centre of the X window over process and temperature. Tie `vpd`, the return of the dummy, to the photodiode cathode bias.
+
+## Compensation
+
+The Z node of each OFCC carries a cap_cmim of 10.5 um square in series with a 1.7 kOhm rppd. The resistor puts a zero near 550 MHz that offsets the pole of the photodiode capacitance at X, which is what limits the damping of the 5 kOhm loop at fast_hot. In the 2 kOhm setting a further 240 fF (Cc) is switched onto Z, so both loops keep about the same margin. Because the resistors and capacitors move together with the passive corner, the zero stays near a fixed multiple of the crossover.
+
+## Curves
+
+The transimpedance of `outp - outn` against frequency, at both settings and all four corners, from the ac bench on the schematic:
+
+![Transimpedance](transimpedance.png)
+
+The response of `outp - outn` to a 20 uA photocurrent step with 100 ps edges, from the step bench on the schematic:
+
+![Step response](step.png)
+
+## Crossings and mismatch
+
+The short benches were also run outside CI at five crossings of the ranges, with the results in `doc/crossings.md`. Every row holds there except the project's headroom row at ff MOS with wcs passives, -40 C and 3.6 V, which is listed in `signoff/pending`. The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`.
+
+## Limits of this version
+
+Every figure is from the schematic, with junction areas from the kit's models and estimated wire loads. The core is not drawn yet, so no figure is extracted, and the model of the OFCC is not built. Both are listed in `signoff/pending`. The version has no DC photocurrent cancellation and no signal-strength output.
