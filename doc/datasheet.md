@@ -37,7 +37,7 @@ The response of `outp - outn` to a 20 uA photocurrent step with 100 ps edges, fr
 
 ## Crossings and mismatch
 
-The short benches were also run outside CI at five crossings of the ranges, with the results in `doc/crossings.md`. Every row holds there except the project's headroom row at ff MOS with wcs passives, -40 C and 3.6 V, which is listed in `signoff/pending`. The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`.
+The short benches were also run outside CI at five crossings of the ranges, with the results in `doc/crossings.md`. Every row holds there, after the pmos cascode line was changed for the crossing of fast MOS with wcs passives at -40 C. The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`.
 
 ## Limits of this version
 

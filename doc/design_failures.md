@@ -31,4 +31,5 @@ Each entry is a failure that was met while designing, with its cause and the fix
 | Margin fell to 59 deg with the 1 um mirror | The larger gate capacitance slowed the mirror pole. | Zero resistor from 5 um to 6.5 um of rppd. |
 | xp2 left 108 mV of V_DS margin at slow_hot | The degeneration drop lifted the nmos mirror input node. | Wider mirror with a lower overdrive, and vref 25 mV higher. |
 | xnmi left 106 mV of V_DS margin at fast_hot | The cascode line set a fixed mirror V_DS while I_q and V_DS,sat peak there. | A weaker cascode diode whose V_GS rises with the overdrive, and a shorter rppd. |
+| xpci left 65 mV of V_DS margin at ff MOS, wcs passives, -40 C, 3.6 V (a crossing) | The pmos cascode line set the mirror V_SD with an rppd drop, which is largest with wcs resistors, while fast, cold pmos have the least V_SG to give it back. | The cascode diode runs at four times the cascode's current density and the rppd is shorter (30 um), so the drop follows the pmos overdrive. The crossing now keeps 116 mV. |
 | xnci left 99.6 mV of V_DS margin at slow_cold | The nmos cascode's drop was set for the fast corner. | The same cascode line change, 159 mV at slow_cold. |
