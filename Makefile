@@ -10,7 +10,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks test bench signoff check offset200 crossings plots clean
+.PHONY: all setup decks test bench signoff check offset200 crossings contributions plots clean
 
 all: decks
 
@@ -52,7 +52,11 @@ offset200: setup decks
 
 # Run the short benches at the crossings, recorded in doc/crossings.md
 crossings: setup decks
-	signoff sim bench/crossings.toml op ac step loop --corner slow_cold,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j $(JOBS) --out build/crossings | tee build/crossings.log
+	signoff sim bench/outside_ci.toml op ac step loop --corner tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j $(JOBS) --out build/crossings | tee build/crossings.log
+
+# Rank the noise contributions at fast_hot and tt, recorded in doc/noise_contributions.md
+contributions: setup decks
+	signoff sim bench/outside_ci.toml contributions --corner fast_hot,tt -j 2 --out build/contributions | tee build/contributions.log
 
 # Draw the datasheet curves from the last sign-off run
 plots: setup

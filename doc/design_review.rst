@@ -57,7 +57,7 @@ or run that covers it. A covering run that does not exist yet is listed in ``sig
      - risks noise
      - X-stage current of 50 uA, mirror overdrive near 0.40 V, mirror g_m at most 250 uS at fast_hot,
        noise budget of 80 nA at fast_hot.
-     - noise bench at every corner; per-device contributions printed once outside CI
+     - noise bench at every corner; per-device contributions in doc/noise_contributions.md
    * - DR7
      - A half's offset is R_F I_q times the mirror mismatch, and is largest at slow_cold, where a 20-sample
        worst passes 40 mV with 16 to 22 % probability at the old budget.
@@ -135,9 +135,9 @@ those assumptions. The table keeps its findings beside the transistor-level runs
    * - Z5
      - Noise of 92.3 nA at fast_hot is over the plan's 80 nA budget, and R_zf adds only 0.2 nA of it.
      - risks noise
-     - Open. The row (100 nA) holds at every corner, and the per-device contributions are still to be
-       printed.
-     - noise bench; per-device contributions (pending)
+     - Open. The row (100 nA) holds at every corner. The per-device run puts 71 % of the noise power in
+       the Z mirrors, 38 % in the undegenerated pmos mirror (doc/noise_contributions.md).
+     - noise bench; contributions bench (make contributions)
 
 The review found sound: the rppd capacitance of R_zf (1.08 fF, under 0.4 % on the zero), the zero
 against the crossover (a ratio of 5.2 to 5.6 over the corners), the step tail (the zero is cancelled by a

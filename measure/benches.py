@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, figures, operating
+from . import MeasureError, contributions, figures, operating
 
 SELECTS = ("v(sel2k)", "v(sel5k)")
 SETTING_PINS = {"2k": (True, False), "5k": (False, True)}
@@ -41,6 +41,7 @@ BENCHES = {
     "loop": {"group": ("op", "ac", "ac"), "settings": "2k,2k,5k,5k",
              "vectors": {"op": OP, "ac": ("frequency",)}},
     "op": {"group": ("op",), "settings": "5k", "vectors": {"op": OP}},
+    "contributions": {"group": ("op",), "settings": "5k", "vectors": {"op": OP}},
 }
 
 LOOP_NAMES = ("main", "replica")
@@ -292,10 +293,23 @@ def measure_op(groups, settings, options):
     return {"vds_margin_mv": least * 1e3}
 
 
+def measure_contributions(groups, settings, options):
+    folder = Path(options.raw).parent
+    total, devices = contributions.read(folder / "contributions.txt")
+    found = contributions.ranked(total, devices)
+    lines = ["| Device | Contribution (nA rms) | Share of the noise power |", "|---|---|---|"]
+    lines += [f"| {name} | {value * 1e9:.2f} | {share * 100:.1f} % |" for value, share, name in found[:20]]
+    (folder / "contributions.md").write_text("\n".join(lines) + "\n")
+    print(f"contributions: {len(found)} devices, {total * 1e9:.2f} nA in all, "
+          f"largest {found[0][0] * 1e9:.2f} nA in {found[0][2]}", file=sys.stderr)
+    return {"irn_total_na": total * 1e9, "largest_na": found[0][0] * 1e9}
+
+
 MEASURES = {
     "ac": measure_ac, "noise": measure_noise, "step": measure_step, "psrr": measure_psrr,
     "offset": measure_offset, "power": measure_power, "thd": measure_thd,
     "function": measure_function, "loop": measure_loop, "op": measure_op,
+    "contributions": measure_contributions,
 }
 
 

@@ -1,0 +1,35 @@
+* OFCC front end, noise contribution of every device
+
+.include ../ip/tia_top.spice
+.include photodiode.spice
+.include limstage.spice
+.include loads.spice
+
+.param vdd=3.3 vdd_ls=3.3 vpd=3.3
+.param on2k=0 on5k=1
+
+* front end
+xdut in outn outp zcm zcr sel2k sel5k iref vpd vdd 0 tia_top
+ibias vdd iref 50u
+
+* supplies
+vsup vdd 0 {vdd}
+vls vdd_ls 0 {vdd_ls}
+vpdbias vpd 0 {vpd}
+
+* photodiode, 1 A per volt of drive
+xpd in vpd drive photodiode ipk=1
+vdrive drive 0 0 ac 1
+
+.control
+shell rm -f contributions.raw contributions.txt
+set appendwrite
+
+* 5 kOhm
+op
+write contributions.raw v(vdd) v(sel2k) v(sel5k)
+noise v(outp,outn) vdrive dec 40 1k 120meg 1
+setplot noise2
+print all > contributions.txt
+.endc
+.end

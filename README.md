@@ -26,25 +26,25 @@ A photocurrent into `in` raises `outp - outn` by the transimpedance. Both output
 
 ## Results
 
-Every figure below comes from the schematic (tia_core and bias as transistors, nothing extracted yet). They were made by the CI run of commit 73002fb, `signoff run signoff/tia.toml`, which ended SIGNOFF OPEN because the model row is not built. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
+Every figure below comes from the schematic (tia_core and bias as transistors, nothing extracted yet). They were made by the CI run of commit 0271f09, `signoff run signoff/tia.toml`, which ended SIGNOFF OPEN because the model row is not built. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | 2.498 | 2.499 | 2.496 | 2.496 |
-| bandwidth, 2 kOhm (MHz) | at least 120 | 183.0 | 139.1 | 132.7 | 236.7 |
-| bandwidth, 5 kOhm (MHz) | at least 120 | 188.8 | 140.6 | 138.6 | 246.9 |
-| input-referred noise, 5 kOhm (nA rms) | at most 100 | 83.6 | 71.9 | 88.4 | 92.3 |
-| settling to 1 %, 2 kOhm (ns) | at most 15 | 5.06 | 5.15 | 5.08 | 5.08 |
-| settling to 1 %, 5 kOhm (ns) | at most 15 | 3.32 | 5.46 | 4.96 | 4.73 |
-| overshoot, 2 kOhm (%) | at most 10 | 1.43 | 0.01 | 0.10 | 7.48 |
-| overshoot, 5 kOhm (%) | at most 10 | 0.76 | 0.00 | 0.00 | 7.74 |
-| 10 MHz supply rejection (dB) | at least 30 | 48.4 | 40.3 | 39.1 | 46.8 |
+| bandwidth, 2 kOhm (MHz) | at least 120 | 183.1 | 139.2 | 132.7 | 236.5 |
+| bandwidth, 5 kOhm (MHz) | at least 120 | 188.8 | 140.7 | 138.6 | 246.7 |
+| input-referred noise, 5 kOhm (nA rms) | at most 100 | 83.5 | 71.9 | 88.4 | 92.5 |
+| settling to 1 %, 2 kOhm (ns) | at most 15 | 5.06 | 5.15 | 5.08 | 5.07 |
+| settling to 1 %, 5 kOhm (ns) | at most 15 | 3.32 | 5.45 | 4.96 | 4.72 |
+| overshoot, 2 kOhm (%) | at most 10 | 1.44 | 0.01 | 0.10 | 7.37 |
+| overshoot, 5 kOhm (%) | at most 10 | 0.77 | 0.00 | 0.00 | 7.61 |
+| 10 MHz supply rejection (dB) | at least 30 | 48.4 | 40.3 | 39.1 | 46.9 |
 | differential offset, 5 kOhm (mV) | at most 40 | 29.7 | 30.4 | 28.0 | 27.9 |
 | power at 3.3 V, 27 C (mW) | at most 20 | 4.54 | | | |
 | PRBS7 eye at the limiting stage (%) | at least 50 | 97.8 | 97.7 | 97.2 | 95.4 |
-| worst phase margin of four loops (deg) | at least 45 | 66.3 | 69.1 | 68.2 | 60.8 |
-| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | -58.9 | -41.8 | -40.3 | -61.9 |
-| noise, stretch (nA rms) | at most 70 | 83.6 | 71.9 | 88.4 | 92.3 |
+| worst phase margin of four loops (deg) | at least 45 | 66.3 | 69.1 | 68.2 | 60.9 |
+| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | -58.9 | -41.8 | -40.3 | -61.8 |
+| noise, stretch (nA rms) | at most 70 | 83.5 | 71.9 | 88.4 | 92.5 |
 | least V_DS - V_DS,sat, project row (mV) | at least 100 | 176 | 159 | 129 | 129 |
 | model bandwidth error (%) | at most 10 | not built | | | |
 
@@ -68,7 +68,7 @@ make setup
 make check
 ```
 
-`bash .ci/run` does the same from a clean clone and prints the open items at the end. While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`, and `make offset200` runs 200 offset samples at slow_cold.
+`bash .ci/run` does the same from a clean clone and prints the open items at the end. While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Three runs are made outside CI and recorded in `doc/`: `make offset200` (200 offset samples at slow_cold), `make crossings` (the short benches at the crossings of the ranges) and `make contributions` (the noise of every device).
 
 ## Blocks
 
