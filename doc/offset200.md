@@ -1,0 +1,9 @@
+# Offset over 200 samples
+
+The offset row is signed off on 20 fixed-seed mismatch samples at each corner. To see the tail, the offset bench was also run on 200 samples at slow_cold, the corner where the mirror mismatch is largest, with `make offset200` on the schematic (commit 0271f09).
+
+| Samples | Largest offset | RMS offset | Samples over 40 mV |
+|---|---|---|---|
+| 200 | 30.6 mV | 11.4 mV | 0 |
+
+The RMS of the differential offset stands for its sigma, since the mean of a mismatch offset is near zero. 40 mV is 3.5 of these sigmas, so about 4 in 10 000 parts would miss the limit at slow_cold if the distribution is normal. The largest of the 20 signed-off samples at slow_cold (30.4 mV) is the second largest of the 200.
