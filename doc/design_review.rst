@@ -29,14 +29,14 @@ or run that covers it. A covering run that does not exist yet is listed in ``sig
      - The window is written from all four stacks, the pmos output sits in a well tied to X, the follower
        sources are single long-channel devices and vref comes from a replica of the follower stack.
      - op bench, project row ``headroom`` (least V_DS - V_DS,sat at every corner), the sf and fs
-       crossings at -40 C and 3.0 V run outside CI, thd at slow_cold
+       crossings at -40 C and 3.0 V (doc/crossings.md), thd at slow_cold
    * - DR3
      - At fast_hot R_F falls to 4.5 kOhm while the photodiode stays at 0.5 pF, so the 5 kOhm loop is the
        least damped one, with 11 to 18 % overshoot at the old C_Z ceiling.
      - blocks overshoot_5k
      - C_Z of 200 to 240 fF held by a fixed cap_cmim, zeta at least 0.7 at fast_hot, a quarter-size
        Z-copy leg, non-dominant time constants at most 300 ps in sum.
-     - loop and step benches at every corner, ss MOS with bcs passives at 85 C run outside CI
+     - loop and step benches at every corner, ss MOS with bcs passives at 85 C (doc/crossings.md)
    * - DR4
      - Cc of 2.5 C_Z over-compensates the 2 kOhm loop, which sees R_F + R_sw + R_X, so its bandwidth
        falls to about 122 MHz, and to 98 MHz at the budget's +20 %.
@@ -64,7 +64,7 @@ or run that covers it. A covering run that does not exist yet is listed in ``sig
      - risks offset
      - X-stage current of 50 uA, quarter-size Z-copy leg, pmos mirror at 0.40 V, offset budgeted at
        slow_cold together with the mirror pole.
-     - offset bench with 20 samples at every corner; 200 samples at slow_cold (``make offset200``)
+     - offset bench with 20 samples at every corner; 200 samples at slow_cold (doc/offset200.md)
    * - DR8
      - A run whose time axis ends early, or an alter that failed and wrote one plot twice, yields a short
        settling time and no falling edge.
@@ -108,8 +108,9 @@ those assumptions. The table keeps its findings beside the transistor-level runs
      - Cc sits beside the zero branch and lowers its pole, so the 2 kOhm loop would gain about half the
        phase of the 5 kOhm one, 57.5 deg and 10.2 % overshoot at fast_hot by hand.
      - risks overshoot_2k
-     - None taken. The loop bench gives 60.8 deg for both the 2 kOhm and the 5 kOhm main loop at
-       fast_hot, and the step bench 7.5 % and 7.7 %, so the loops stay balanced on transistors. An rppd
+     - None taken. On the schematic the loop bench gives 60.9 and 61.0 deg for the 2 kOhm and 5 kOhm
+       main loops at fast_hot, and the step bench 7.4 % and 7.6 % (CI run of commit 0271f09), so the
+       loops stay balanced on transistors. An rppd
        in series with Cc (R_cc Cc = R_zf C_Zf) remains the fix if extraction separates them.
      - loop and step benches at every corner, both settings
    * - Z2
@@ -122,8 +123,8 @@ those assumptions. The table keeps its findings beside the transistor-level runs
      - 60.8 deg at fast_hot implies 500 to 600 ps of non-dominant time constants, twice the plan's
        300 ps, and the margin stays under the plan's 65 deg.
      - risks stability, overshoot
-     - Open. The locked stability row (45 deg) and the overshoot rows hold at every corner and at the
-       crossings, with 9.2 % at ss_bcs_hot the closest. The non-dominant poles are to be measured on the
+     - Open. The stability row (45 deg) and the overshoot rows hold at every corner and at the
+       crossings on the schematic, with 9.0 % at ss_bcs_hot the closest. The non-dominant poles are to be measured on the
        model bench.
      - loop bench, crossings run (doc/crossings.md)
    * - Z4

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The corners of the sign-off pair slow MOS with slow passives and fast MOS with fast passives. The crossings below pair them otherwise, or put a low supply at the fast end, and were run once outside CI with `make crossings` (configuration `bench/outside_ci.toml`, benches op, ac, step and loop on the schematic with nominal devices).
+The corners of the sign-off pair slow MOS with slow passives and fast MOS with fast passives. The crossings below pair them otherwise, or put a low supply at the fast end, and were run once outside CI with `make crossings` (configuration `bench/outside_ci.toml`, benches op, ac, step and loop on the schematic with nominal devices, commit 0271f09).
 
 | Corner | MOS | Passives | Supply | Temperature |
 |---|---|---|---|---|

@@ -23,7 +23,7 @@ Feed 50 uA into `iref`. The bias block mirrors it into every OFCC current source
 
 ## Compensation
 
-The Z node of each OFCC carries a cap_cmim of 10.5 um square in series with a 1.7 kOhm rppd. The resistor puts a zero near 550 MHz that offsets the pole of the photodiode capacitance at X, which is what limits the damping of the 5 kOhm loop at fast_hot. In the 2 kOhm setting a further 240 fF (Cc) is switched onto Z, so both loops keep about the same margin. Because the resistors and capacitors move together with the passive corner, the zero stays near a fixed multiple of the crossover.
+The Z node of each OFCC carries a cap_cmim of 10.5 um square in series with a 1.7 kOhm rppd. The resistor puts a zero near 550 MHz (kit values of the rppd and cap_cmim at typical) that offsets the pole of the photodiode capacitance at X, which is what limits the damping of the 5 kOhm loop at fast_hot. In the 2 kOhm setting a further 240 fF (Cc) is switched onto Z, so both loops keep about the same margin. Because the resistors and capacitors move together with the passive corner, the zero stays near a fixed multiple of the crossover.
 
 ## Curves
 
