@@ -2,8 +2,8 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was designed, by reviewers who had only the
-specification and the plan. They worked concrete cases by hand and reported only faults that they
-could show. The table keeps each finding, its severity, the fix taken into the plan and the bench
+specification and the architecture. They worked concrete cases by hand and reported only faults that they
+could show. The table keeps each finding, its severity, the fix taken into the architecture and the bench
 or run that covers it. A covering run that does not exist yet is listed in ``signoff/pending``.
 
 .. list-table::
@@ -89,9 +89,9 @@ or run that covers it. A covering run that does not exist yet is listed in ``sig
 Compensation zero on Z
 ----------------------
 
-The second pass on the OFCC put an rppd in series with C_Zf, a change to the plan's Z node. It was
-reviewed in the same way by a reviewer who had only the specification, the plan and a note of the
-change. The reviewer worked the loop equation of the plan with kit values of R_zf and C_Zf at each
+The second pass on the OFCC put an rppd in series with C_Zf, a change to the architecture's Z node. It was
+reviewed in the same way by a reviewer who had only the specification, the architecture and a note of the
+change. The reviewer worked the loop equation of the architecture with kit values of R_zf and C_Zf at each
 corner and assumed R_X, C_in and the switch resistances, so the absolute figures of the review rest on
 those assumptions. The table keeps its findings beside the transistor-level runs that answer them.
 
@@ -120,8 +120,8 @@ those assumptions. The table keeps its findings beside the transistor-level runs
        values at each corner.
      - model bench, not built yet (pending)
    * - Z3
-     - 60.8 deg at fast_hot implies 500 to 600 ps of non-dominant time constants, twice the plan's
-       300 ps, and the margin stays under the plan's 65 deg.
+     - 60.8 deg at fast_hot implies 500 to 600 ps of non-dominant time constants, twice the architecture's
+       300 ps, and the margin stays under the architecture's 65 deg.
      - risks stability, overshoot
      - Open. The stability row (45 deg) and the overshoot rows hold at every corner and at the
        crossings on the schematic, with 9.0 % at ss_bcs_hot the closest. The non-dominant poles are to be measured on the
@@ -134,7 +134,7 @@ those assumptions. The table keeps its findings beside the transistor-level runs
      - R_zf C_Zf is held constant when C_Zf is trimmed, and the margin is judged on the extracted core.
      - step and loop benches on the extracted core, once it is drawn (pending)
    * - Z5
-     - Noise of 92.3 nA at fast_hot is over the plan's 80 nA budget, and R_zf adds only 0.2 nA of it.
+     - Noise of 92.3 nA at fast_hot is over the architecture's 80 nA budget, and R_zf adds only 0.2 nA of it.
      - risks noise
      - Open. The row (100 nA) holds at every corner. The per-device run puts 71 % of the noise power in
        the Z mirrors, 38 % in the undegenerated pmos mirror (doc/noise_contributions.md).

@@ -25,4 +25,4 @@ The contributions bench runs the noise bench's circuit with ngspice's integrated
 | n.xdut.xcore.xreplica.xp2 | 8.43 | 0.8 % |
 | n.xdut.xcore.xreplica.xn2 | 8.29 | 0.8 % |
 
-The Z mirrors give 71 % of the noise power, the undegenerated pmos mirror the most (38 %), and the replica half is as noisy as the main half. Source degeneration of the pmos mirror, as was done for the nmos mirror, is the next step toward the plan's 80 nA at fast_hot and the stretch row's 70 nA.
+The Z mirrors give 71 % of the noise power, the undegenerated pmos mirror the most (38 %), and the replica half is as noisy as the main half. Source degeneration of the pmos mirror, as was done for the nmos mirror, is the next step toward the architecture's 80 nA at fast_hot and the stretch row's 70 nA.
