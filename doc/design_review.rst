@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any circuit was designed, by reviewers who had only the
 specification and the architecture. They worked concrete cases by hand and reported only faults that they
 could show. The table keeps each finding, its severity, the fix taken into the architecture and the bench
-or run that covers it. A covering run that does not exist yet is listed in ``signoff/pending``.
+or run that covers it. The figures of the failing cases are the reviewers' hand calculations on the
+architecture. A covering run that does not exist yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +85,8 @@ or run that covers it. A covering run that does not exist yet is listed in ``sig
      - minor
      - psrr is an AC run, the function bench runs the pattern once per setting, the longest run stays
        within 10 minutes a corner.
-     - the CI run's own timing
+     - the CI run's own timing (the spec check took 88 s on 8 cores in the clean-clone CI run of commit
+       90b5bc8)
 
 Compensation zero on Z
 ----------------------
@@ -93,7 +95,9 @@ The second pass on the OFCC put an rppd in series with C_Zf, a change to the arc
 reviewed in the same way by a reviewer who had only the specification, the architecture and a note of the
 change. The reviewer worked the loop equation of the architecture with kit values of R_zf and C_Zf at each
 corner and assumed R_X, C_in and the switch resistances, so the absolute figures of the review rest on
-those assumptions. The table keeps its findings beside the transistor-level runs that answer them.
+those assumptions. The schematic figures that the reviewer was given, 60.8 deg and 92.3 nA at fast_hot,
+are from the CI run of commit 73002fb, before the pmos cascode line was changed. The table keeps its
+findings beside the transistor-level runs that answer them.
 
 .. list-table::
    :header-rows: 1
