@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure that was met while designing, with its cause and the fix that was taken. Figures are from the schematic.
+Each entry is a failure that was met while designing, with its cause and the fix that was taken. Every figure is from the schematic, from the single-bench run made while designing at the corner that the entry names, or from the crossings run for the crossing. The failing versions before commit 73002fb were not committed, so those runs have no commit to name. The 65 mV at the crossing is from `make crossings` on commit f6b5e74, whose circuit is that of 73002fb.
 
 ## OFCC and bias
 
@@ -19,7 +19,7 @@ Each entry is a failure that was met while designing, with its cause and the fix
 |---|---|---|
 | C_X reached 100 fF | Switches of 30 um and 12 um dominate the X capacitance. | Switches of 25 um and 10 um, 85 fF with the 2 kOhm path on and 161 Ohm at slow_cold. |
 | The 5 kOhm path read as open in a sweep | `alterparam a=1 b=2` on one line sets only the first parameter. | One alterparam per line in every bench. |
-| Limiting stage gain of only 27 dB | These short-channel pairs give about 6 /V of g_m per uA. | Larger loads at a lower current, which keeps the load on each TIA output at 0.2 pF. |
+| Limiting stage gain of only 27 dB | These short-channel pairs give a g_m/I_D of only about 6 /V. | Larger loads at a lower current, which keeps the load on each TIA output at 0.2 pF. |
 
 ## Corner margins, second pass
 
