@@ -1,6 +1,6 @@
 # OFCC transimpedance front end, datasheet
 
-The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. The figures of every specified row, at every corner, are in the results table of the README. The curves below come from the same run.
+The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. The figures of every specified row, at every corner, are in the results table of the README. They and the curves below come from the schematic, in the CI run of commit 0271f09.
 
 ## Operation
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure that was met while designing, with its cause and the fix that was taken. Every figure is from the schematic, from the single-bench run made while designing at the corner that the entry names, or from the crossings run for the crossing. The failing versions before commit 73002fb were not committed, so those runs have no commit to name. The 65 mV at the crossing is from `make crossings` on commit f6b5e74, whose circuit is that of 73002fb.
+Each entry is a failure that was met while designing, with its cause and the fix that was taken. Every figure is from the schematic, from the single-bench run made while designing at the corner that the entry names, or from the crossings run for the crossing. Apart from the crossing, the failing versions were never committed, so those runs have no commit to name. The 65 mV at the crossing is from `make crossings` on commit f6b5e74, whose circuit is that of 73002fb.
 
 ## OFCC and bias
 
