@@ -20,46 +20,52 @@ def analyses(path, kind):
     return [plot for plot in raw.read(path) if plot.kind == kind]
 
 
-def transimpedance(run, output):
+def panels(run, bench, kind, trace, frame, title, output):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
     for corner in CORNERS:
-        path = run / "ac" / corner / "ac.raw"
-        for axis, plot in zip(axes, analyses(path, "ac")):
-            frequency = plot.scale
-            gain = np.abs(plot["v(outp)"] - plot["v(outn)"])
-            axis.semilogx(frequency, 20 * np.log10(gain), label=corner)
-    for axis, setting in zip(axes, SETTINGS):
-        axis.set_title(f"{setting}Ohm setting")
-        axis.set_xlabel("frequency (Hz)")
-        axis.set_xlim(1e5, 2e9)
-        axis.grid(True, which="both", alpha=0.3)
-    axes[0].set_ylabel("transimpedance (dBOhm)")
+        path = run / bench / corner / f"{bench}.raw"
+        for axis, plot in zip(axes, analyses(path, kind)):
+            trace(axis, plot, corner)
+    frame(axes)
     axes[1].legend(fontsize=8)
-    figure.suptitle("Differential transimpedance, schematic", fontsize=10)
+    figure.suptitle(f"{title}, schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"plots: wrote {output}")
+
+
+def transimpedance(run, output):
+    def trace(axis, plot, corner):
+        gain = np.abs(plot["v(outp)"] - plot["v(outn)"])
+        axis.semilogx(plot.scale, 20 * np.log10(gain), label=corner)
+
+    def frame(axes):
+        for axis, setting in zip(axes, SETTINGS):
+            axis.set_title(f"{setting}Ohm setting")
+            axis.set_xlabel("frequency (Hz)")
+            axis.set_xlim(1e5, 2e9)
+            axis.grid(True, which="both", alpha=0.3)
+        axes[0].set_ylabel("transimpedance (dBOhm)")
+
+    panels(run, "ac", "ac", trace, frame, "Differential transimpedance", output)
 
 
 def step(run, output):
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
-    for corner in CORNERS:
-        path = run / "step" / corner / "step.raw"
-        for axis, plot in zip(axes, analyses(path, "tran")):
-            time = plot.scale
-            difference = np.real(plot["v(outp)"] - plot["v(outn)"])
-            axis.plot(time * 1e9, (difference - difference[time < 19e-9].mean()) * 1e3, label=corner)
-    for axis, setting in zip(axes, SETTINGS):
-        axis.set_title(f"{setting}Ohm setting, 20 uA step")
-        axis.set_xlabel("time (ns)")
-        axis.set_xlim(15, 100)
-        axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("outp - outn change (mV)")
-    axes[1].legend(fontsize=8)
-    figure.suptitle("Step response, schematic", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    print(f"plots: wrote {output}")
+    def trace(axis, plot, corner):
+        time = plot.scale
+        difference = np.real(plot["v(outp)"] - plot["v(outn)"])
+        baseline = difference[time < 19e-9].mean()
+        axis.plot(time * 1e9, (difference - baseline) * 1e3, label=corner)
+
+    def frame(axes):
+        for axis, setting in zip(axes, SETTINGS):
+            axis.set_title(f"{setting}Ohm setting, 20 uA step")
+            axis.set_xlabel("time (ns)")
+            axis.set_xlim(15, 100)
+            axis.grid(True, alpha=0.3)
+        axes[0].set_ylabel("outp - outn change (mV)")
+
+    panels(run, "step", "tran", trace, frame, "Step response", output)
 
 
 def main():
