@@ -48,7 +48,7 @@ Every figure below comes from the schematic (tia_core and bias as transistors, n
 | least V_DS - V_DS,sat, project row (mV) | at least 100 | 176 | 159 | 129 | 129 |
 | model bandwidth error (%) | at most 10 | not built | | | |
 
-The noise stretch row is missed at every corner, and it gates nothing. The model row is open in `signoff/pending`, together with the layout and the other parts not built yet. The extracted figures that the specification asks for will replace these once the core is drawn.
+The noise stretch row is missed at every corner. It gates nothing, and it is listed in `signoff/pending` with the model row, the layout and the other parts not built yet. The extracted figures that the specification asks for will replace these once the core is drawn.
 
 ## Running it
 
