@@ -8,9 +8,9 @@ rsel5kdown sel5k 0 {1k + on5k * 1T}
 
 * Z-copy outputs, 10 kOhm to a quiet 1.5 V
 vzcm zcm zcmload 0
-xrzcm zcmload zcquiet 0 rppd w=1u l=38.2u
+xrzcm zcmload zcquiet 0 rppd w=1u l=38.2u $ 10 kOhm
 vzcr zcr zcrload 0
-xrzcr zcrload zcquiet 0 rppd w=1u l=38.2u
+xrzcr zcrload zcquiet 0 rppd w=1u l=38.2u $ 10 kOhm
 vzcquiet zcquiet 0 1.5
 
 * limiting stage on both outputs

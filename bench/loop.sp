@@ -19,8 +19,8 @@ xfbreplica xr tpr_b zr sel2k sel5k sel2k vdd 0 tia_fb
 vprober tpr_b tpr_a dc 0 ac {vr}
 iprober 0 tpr_b dc 0 ac {ir}
 xbias iref vref vbn vbp vbnc vbpc vdd 0 bias
-xdummy xr vpd cap_cmim w=18.2u l=18.2u
-xwxr xr 0 cparasitic c=20f
+xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF, as in tia_top
+xwxr xr 0 cparasitic c=20f $ as in tia_top
 ibias vdd iref 50u
 
 * supplies
@@ -39,8 +39,8 @@ rsel5kup vdd sel5k {1k + (1 - on5k) * 1T}
 rsel5kdown sel5k 0 {1k + on5k * 1T}
 
 * Z-copy outputs, 10 kOhm to a quiet 1.5 V
-xrzcm zcm zcquiet 0 rppd w=1u l=38.2u
-xrzcr zcr zcquiet 0 rppd w=1u l=38.2u
+xrzcm zcm zcquiet 0 rppd w=1u l=38.2u $ 10 kOhm
+xrzcr zcr zcquiet 0 rppd w=1u l=38.2u $ 10 kOhm
 vzcquiet zcquiet 0 1.5
 
 * limiting stage on both W
