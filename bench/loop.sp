@@ -1,7 +1,6 @@
 * OFCC front end, loop gain of the four transimpedance loops
 
-.include ../ip/ofcc.spice
-.include ../ip/tia_fb.spice
+.include ../ip/tia_top.spice
 .include photodiode.spice
 .include limstage.spice
 
@@ -9,13 +8,10 @@
 .param on2k=1 on5k=0
 .param vm=1 im=0 vr=0 ir=0
 
-* tia_top with each W taken out through a Tian probe, tp_a on the OFCC side and tp_b on the feedback side
-xmain in vref zm tp_a zcm vdd 0 vbn vbp vbnc vbpc ofcc
-xfbmain in tp_b zm sel2k sel5k sel2k vdd 0 tia_fb
+* tia_top with each W strap opened into a Tian probe, W on the _a side and the string head on the _b side
+xcore in xr tp_a tp_b tpr_a tpr_b zcm zcr sel2k sel5k sel2k vref vbn vbp vbnc vbpc vdd 0 tia_core
 vprobe tp_b tp_a dc 0 ac {vm}
 iprobe 0 tp_b dc 0 ac {im}
-xreplica xr vref zr tpr_a zcr vdd 0 vbn vbp vbnc vbpc ofcc
-xfbreplica xr tpr_b zr sel2k sel5k sel2k vdd 0 tia_fb
 vprober tpr_b tpr_a dc 0 ac {vr}
 iprober 0 tpr_b dc 0 ac {ir}
 xbias iref vref vbn vbp vbnc vbpc vdd 0 bias

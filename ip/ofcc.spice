@@ -1,36 +1,35 @@
 * OFCC
 .subckt ofcc x y z w zc vdd vss vbn vbp vbnc vbpc
-+ wn2=24u wp2=60u wp1=20u wn1=8u wmn=7.5u lmn=1u wmp=8u lmp=0.6u czw=10.5u
 * Junction areas are left at 0, so the kit model computes them from w and ng.
 
 * input followers
 xsp np vbp vdd vdd sg13_hv_pmos w=32u l=1u ng=8 $ two pmos units, 50 uA, long for low noise and low V_DS,sat
-xp1 vss y np np sg13_hv_pmos w={wp1} l=0.4u ng=5 $ own well at np, sized with xn1 to set the X-stage 50 uA
-xn1 vdd y nn vss sg13_hv_nmos w={wn1} l=0.45u ng=2 $ sized with xp1 to set the X-stage 50 uA
+xp1 vss y np np sg13_hv_pmos w=20u l=0.4u ng=5 $ own well at np, sized with xn1 to set the X-stage 50 uA
+xn1 vdd y nn vss sg13_hv_nmos w=8u l=0.45u ng=2 $ sized with xp1 to set the X-stage 50 uA
 xsn nn vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 $ two nmos units, 50 uA
 
 * X output pair
-xn2 dp np x vss sg13_hv_nmos w={wn2} l=0.45u ng=6 $ moderate inversion for gm, so R_X stays under 700 Ohm
-xp2 dn nn x x sg13_hv_pmos w={wp2} l=0.4u ng=12 $ well tied to X, no body effect, 3x nmos width for equal gm
+xn2 dp np x vss sg13_hv_nmos w=24u l=0.45u ng=6 $ moderate inversion for gm, so R_X stays under 700 Ohm
+xp2 dn nn x x sg13_hv_pmos w=60u l=0.4u ng=12 $ well tied to X, no body effect, 3x nmos width for equal gm
 
 * pmos mirror, input at dp
-xpmi kpi dp vdd vdd sg13_hv_pmos w={wmp} l={lmp} ng=4 $ 0.4 V overdrive at 50 uA, area set by offset
+xpmi kpi dp vdd vdd sg13_hv_pmos w=8u l=0.6u ng=4 $ 0.4 V overdrive at 50 uA, area set by offset
 xpci dp vbpc kpi vdd sg13_hv_pmos w=8u l=0.4u ng=4 $ wide cascode, small V_DS,sat
-xpmo kpo dp vdd vdd sg13_hv_pmos w={wmp} l={lmp} ng=4 $ Z leg, matches input
+xpmo kpo dp vdd vdd sg13_hv_pmos w=8u l=0.6u ng=4 $ Z leg, matches input
 xpco z vbpc kpo vdd sg13_hv_pmos w=8u l=0.4u ng=4 $ matches input cascode
-xpmc kpc dp vdd vdd sg13_hv_pmos w={wmp/4} l={lmp} ng=1 $ quarter leg for zc, one finger of the mirror
+xpmc kpc dp vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 $ quarter leg for zc, one finger of the mirror
 xpcc zc vbpc kpc vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ quarter cascode
 
 * nmos mirror, input at dn
 * The source resistors cut the mirror noise and the threshold part of its mismatch by about 1.3.
 * Their drop is paid back by the lower overdrive of the wider devices, so dn stays where xp2 needs it.
-xnmi kni dn sni vss sg13_hv_nmos w={wmn} l={lmn} ng=4 $ 1 um long for offset at -40 C, W/L 7.5 keeps dn low
+xnmi kni dn sni vss sg13_hv_nmos w=7.5u l=1u ng=4 $ 1 um long for offset at -40 C, W/L 7.5 keeps dn low
 xrni sni vss vss rppd w=3u l=10.6u b=0 $ 0.93 kOhm degeneration, 3 um wide for matching
 xnci dn vbnc kni vss sg13_hv_nmos w=4u l=0.45u ng=4 $ wide cascode, small V_DS,sat
-xnmo kno dn sno vss sg13_hv_nmos w={wmn} l={lmn} ng=4 $ Z leg, matches input
+xnmo kno dn sno vss sg13_hv_nmos w=7.5u l=1u ng=4 $ Z leg, matches input
 xrno sno vss vss rppd w=3u l=10.6u b=0 $ matches input degeneration
 xnco z vbnc kno vss sg13_hv_nmos w=4u l=0.45u ng=4 $ matches input cascode
-xnmc knc dn snc vss sg13_hv_nmos w={wmn/4} l={lmn} ng=1 $ quarter leg for zc, one finger of the mirror
+xnmc knc dn snc vss sg13_hv_nmos w=1.875u l=1u ng=1 $ quarter leg for zc, one finger of the mirror
 xrnc snc vss vss rppd w=0.5u l=6.93u b=0 $ four times the degeneration for the quarter leg
 xncc zc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter cascode
 
@@ -38,17 +37,17 @@ xncc zc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter cascode
 * The series resistor puts a zero near 550 MHz against the X pole, so the 5 kOhm loop keeps 60 deg at fast_hot.
 * Its rppd and cap_cmim follow the corners of R_F and C_Zf, so the zero stays near a fixed multiple of the crossover.
 xrzf z zf vss rppd w=1u l=6.5u b=0 $ 1.7 kOhm, zero against the X pole
-xczf zf vss cap_cmim w={czw} l={czw} $ 165 fF, with the zero sets the crossover for bw_5k 130 MHz at slow_hot
+xczf zf vss cap_cmim w=10.5u l=10.5u $ 165 fF, with the zero sets the crossover for bw_5k 130 MHz at slow_hot
 
 * W buffer followers
 xsbp bp vbp vdd vdd sg13_hv_pmos w=64u l=1u ng=16 $ four pmos units, 100 uA
-xbp1 vss z bp bp sg13_hv_pmos w={2*wp1} l=0.4u ng=10 $ twice xp1 at twice the current
-xbn1 vdd z bn vss sg13_hv_nmos w={2*wn1} l=0.45u ng=4 $ twice xn1 at twice the current
+xbp1 vss z bp bp sg13_hv_pmos w=40u l=0.4u ng=10 $ twice xp1 at twice the current
+xbn1 vdd z bn vss sg13_hv_nmos w=16u l=0.45u ng=4 $ twice xn1 at twice the current
 xsbn bn vbn vss vss sg13_hv_nmos w=20u l=1u ng=4 $ four nmos units, 100 uA
 
 * W output pair
-xbn2 vdd bp w vss sg13_hv_nmos w={2*wn2} l=0.45u ng=12 $ twice xn2, about 100 uA quiescent
-xbp2 vss bn w w sg13_hv_pmos w={2*wp2} l=0.4u ng=24 $ well tied to W, twice xp2
+xbn2 vdd bp w vss sg13_hv_nmos w=48u l=0.45u ng=12 $ twice xn2, about 100 uA quiescent
+xbp2 vss bn w w sg13_hv_pmos w=120u l=0.4u ng=24 $ well tied to W, twice xp2
 
 * wire loads
 xcwx x vss cparasitic c=15f $ X route to the feedback switches

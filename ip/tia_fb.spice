@@ -1,5 +1,5 @@
 * TIA feedback network
-.subckt tia_fb x w z sel2k sel5k ccen vdd vss params: cc=240f
+.subckt tia_fb x w z sel2k sel5k ccen vdd vss
 * MOS junction areas are left at 0, so the model computes them from w and ng
 
 * 2 kOhm string
@@ -23,8 +23,8 @@ xr5k10 r5k9 end5k vss rppd w=3u l=5.51u $ unit
 xsw5k end5k sel5k x vss sg13_hv_nmos w=10u l=0.45u ng=2 $ exactly 2/5 of the 2k switch, so R_sw cancels in the ratio
 
 * Z compensation
-* The plate side is derived from cc with the typical density (1.5 fF/um2 and 40 aF/um edge), so cc follows the cap corner.
-xcc z ccplate cap_cmim w={(sqrt(0.0256+6*cc*1e15)-0.16)/3*1u} l={(sqrt(0.0256+6*cc*1e15)-0.16)/3*1u} $ square plate of area cc
+* The side gives 240 fF at the typical 1.5 fF/um2 and 40 aF/um of edge, rounded to the 5 nm grid.
+xcc z ccplate cap_cmim w=12.595u l=12.595u $ 240 fF, near 1.1 C_Z for equal margin in both loops
 xswcc ccplate ccen vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 200 Ohm at slow_cold, zero above 3 GHz with 240 fF
 
 * Wire loads
