@@ -10,9 +10,9 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks test bench signoff check offset200 crossings contributions plots clean
+.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions plots clean
 
-all: decks
+all: decks layout
 
 # Set up the Python environment
 setup: $(VENV)/.done
@@ -31,31 +31,37 @@ bench/prbs7.spice: bench/prbs7.py
 bench/op.sp: bench/op_deck.py $(wildcard ip/*.spice)
 	cd bench && python3 op_deck.py
 
+# Draw the core
+layout: build/layout/tia_core.gds
+
+build/layout/tia_core.gds: layout/tia_core.py
+	klayout -zz -r layout/tia_core.py
+
 # Run the measurement tests
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run one bench at one corner
-bench: setup decks
+bench: setup decks layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1
 
 # Run the whole sign-off
-signoff: setup decks
+signoff: setup decks layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # Run the tests, then the sign-off
 check: test signoff
 
 # Run 200 offset samples at slow_cold, recorded in doc/offset200.md
-offset200: setup decks
+offset200: setup decks layout
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 200 -j $(JOBS) --out build/offset200 | tee build/offset200.log
 
 # Run the short benches at the crossings, recorded in doc/crossings.md
-crossings: setup decks
+crossings: setup decks layout
 	signoff sim bench/outside_ci.toml op ac step loop --corner tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 # Rank the noise contributions at fast_hot and tt, recorded in doc/noise_contributions.md
-contributions: setup decks
+contributions: setup decks layout
 	signoff sim bench/outside_ci.toml contributions --corner fast_hot,tt -j 2 --out build/contributions | tee build/contributions.log
 
 # Draw the datasheet curves from the last sign-off run

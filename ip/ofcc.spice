@@ -4,7 +4,7 @@
 
 * input followers
 xsp np vbp vdd vdd sg13_hv_pmos w=32u l=1u ng=8 $ two pmos units, 50 uA, long for low noise and low V_DS,sat
-xp1 vss y np np sg13_hv_pmos w=20u l=0.4u ng=5 $ own well at np, sized with xn1 to set the X-stage 50 uA
+xp1 vss y np np sg13_hv_pmos w=20u l=0.4u ng=4 $ own well at np, sized with xn1 to set the X-stage 50 uA, fingers split evenly between two wells
 xn1 vdd y nn vss sg13_hv_nmos w=8u l=0.45u ng=2 $ sized with xp1 to set the X-stage 50 uA
 xsn nn vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 $ two nmos units, 50 uA
 
@@ -49,12 +49,4 @@ xsbn bn vbn vss vss sg13_hv_nmos w=20u l=1u ng=4 $ four nmos units, 100 uA
 xbn2 vdd bp w vss sg13_hv_nmos w=48u l=0.45u ng=12 $ twice xn2, about 100 uA quiescent
 xbp2 vss bn w w sg13_hv_pmos w=120u l=0.4u ng=24 $ well tied to W, twice xp2
 
-* wire loads
-xcwx x vss cparasitic c=15f $ X route to the feedback switches
-xcwz z vss cparasitic c=10f $ Z route, kept short
-xcww w vss cparasitic c=15f $ W route to the output pin
-xcwn vbn vss cparasitic c=10f $ bias line
-xcwp vbp vss cparasitic c=10f $ bias line
-xcwnc vbnc vss cparasitic c=10f $ bias line
-xcwpc vbpc vss cparasitic c=10f $ bias line
 .ends ofcc

@@ -27,8 +27,4 @@ xsw5k end5k sel5k x vss sg13_hv_nmos w=10u l=0.45u ng=2 $ exactly 2/5 of the 2k 
 xcc z ccplate cap_cmim w=12.595u l=12.595u $ 240 fF, near 1.1 C_Z for equal margin in both loops
 xswcc ccplate ccen vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 200 Ohm at slow_cold, zero above 3 GHz with 240 fF
 
-* Wire loads
-xwx x vss cparasitic c=10f $ switch sources to the X pin
-xww w vss cparasitic c=15f $ string heads to the W pin
-xwz z vss cparasitic c=5f $ short Z stub to the cap
 .ends tia_fb
