@@ -71,7 +71,6 @@ def fail(message):
 
 
 def place(cell, x, y, mirror=False, rotate=False):
-    box = cell.dbbox()
     if rotate:
         trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x, y))
     elif mirror:
@@ -110,7 +109,7 @@ class Mos:
     def box(self):
         return (self.x, self.y, self.x + self.width, self.top())
 
-    def gate_bar(self, up):
+    def gate_bar(self, up, reach=0.0):
         """Poly bar with a contact on every finger and a Metal1 bar over them; returns the bar's outer y."""
         edge = self.top() if up else self.y
         sign = 1 if up else -1
@@ -120,15 +119,28 @@ class Mos:
             xc = finger.center().x
             rect("Cont", xc - 0.08, edge + sign * 0.25, xc + 0.08, edge + sign * 0.41)
         first, last = self.fingers[0].center().x, self.fingers[-1].center().x
-        rect("Metal1", first - 0.13, edge + sign * 0.20, last + 0.13, edge + sign * 0.46)
+        rect("Metal1", min(first - 0.13, reach - 0.145), edge + sign * 0.20, max(last + 0.13, reach + 0.145),
+             edge + sign * 0.46)
         return edge + sign * 0.46
 
-    def wire(self, channel, gate_channel, up=True, gate_at=(0,)):
-        """Strap every source and drain strip to its track, and the gate to its own."""
+    def wire(self, channel, gate_channel, up=True, gate_at=(0,), shift=0.0):
+        """Strap every source and drain strip to its track, and the gate to its own; a dummy's gate to its source.
+
+        A shift moves a single finger's gate strap towards the source, clear of a drain strap on the same track."""
         end = self.top() if up else self.y
         for x, net in zip(self.strips, self.nets):
             drop(x, end, channel[net])
-        bar = self.gate_bar(not up)
+        finger = self.fingers[0].center().x
+        strap = finger + (shift if self.strips[0] > finger else -shift)
+        bar = self.gate_bar(not up, strap if shift else finger)
+        if gate_channel is None:
+            edge = self.y if up else self.top()
+            source, finger = self.strips[0], self.fingers[0].center().x
+            rect("Metal1", min(source - 0.08, finger - 0.13), edge, max(source + 0.08, finger + 0.13), bar)
+            return
+        if shift:
+            drop(strap, bar, gate_channel[self.gate], 0.29)
+            return
         for finger in gate_at:
             drop(self.fingers[finger].center().x, bar, gate_channel[self.gate], 0.29)
 
@@ -162,8 +174,14 @@ def tap(kind, x, y, w, l, net, channel):
 
 # Straps
 
+def narrow(net):
+    """X, Z and the mirror gates are drawn at the least width, which cuts their capacitance."""
+    return net in ("in", "xr") or net.split("_")[0] in ("dp", "dn", "z")
+
+
 class Track:
-    def __init__(self, net, y, width=0.3, metal="Metal2"):
+    def __init__(self, net, y, width=None, metal="Metal2"):
+        width = width or (0.2 if narrow(net) else 0.3)
         self.net, self.y, self.width, self.metal, self.xs = net, y, width, metal, []
         tracks.append(self)
 
@@ -173,8 +191,8 @@ class Track:
 
 
 def channel(y, nets, pitch=0.6):
-    """Tracks of Metal2 from y upwards, one per net, in the order given."""
-    return {net: Track(net, y + i * pitch) for i, net in enumerate(nets)}
+    """Tracks of Metal2 from y upwards, one per net in the order given; None leaves a slot empty."""
+    return {net: Track(net, y + i * pitch) for i, net in enumerate(nets) if net}
 
 
 def via(metal, x, y):
@@ -196,13 +214,15 @@ class Spot:
     """A point that a riser lands on, such as a resistor head on Metal1 or a plate via on Metal3."""
 
     def __init__(self, y, metal="Metal1"):
-        self.y, self.metal, self.xs = y, metal, []
+        self.y, self.metal, self.xs, self.net = y, metal, [], ""
 
 
-def riser(x, *joined, width=0.3):
+def riser(x, *joined):
     """Metal3 up or down through tracks of Metal2 or Metal4, with a via onto each."""
     ys = [track.y for track in joined]
-    rect("Metal3", x - width / 2, min(ys) - 0.15, x + width / 2, max(ys) + 0.15)
+    width = 0.2 if any(narrow(getattr(track, "net", "")) for track in joined) else 0.3
+    reach = max(0.15, (0.8 - max(ys) + min(ys)) / 2)
+    rect("Metal3", x - width / 2, min(ys) - reach, x + width / 2, max(ys) + reach)
     for track in joined:
         if track.metal == "Metal1":
             via("Metal1", x, track.y)
@@ -251,23 +271,22 @@ order = ["dummy", "n1m", "n1r", "n2m", "n2r", "n2r", "n2m", "n2m", "n2r",
          "n2r", "n2m", "n2m", "n2r", "n2r", "n2m", "n1r", "n1m", "dummy"]
 nets = {"dummy": ("vss", "vss", "vss"), "n1m": ("vdd", "vref", "nn_m"), "n1r": ("vdd", "vref", "nn_r"),
         "n2m": ("dp_m", "np_m", "in"), "n2r": ("dp_r", "np_r", "xr")}
-y_nrow = 0.0
-below = channel(y_nrow - 5.4, ["vss", "vdd", "nn_m", "nn_r", "dp_m", "dp_r", "in", "xr"])
-above = channel(y_nrow + 4.9, ["vss", "vref", "np_m", "np_r"])
+below = channel(-5.8, ["nn_m", "nn_r", "vss", "in", "vdd", "xr", "dp_r", None, "dp_m"])
+above = channel(4.9, ["vref", "np_m", "np_r"])
 pitch = 1.34
 left = -(len(order) * pitch - 0.21) / 2
 for i, name in enumerate(order):
-    device = Mos("nmosHV", left + i * pitch, y_nrow, 4, 0.45, 1, *nets[name])
-    device.wire(below, above, up=False)
+    Mos("nmosHV", left + i * pitch, 0.0, 4, 0.45, 1, *nets[name]).wire(below, above if name != "dummy" else None,
+                                                                        up=False)
 for x in (left - 1.5, -left + 0.5):
-    tap("ptap1", x, y_nrow, 1, 4, "vss", below)
+    tap("ptap1", x, 0.0, 1, 4, "vss", below)
 
-# pmos followers (well np) and X outputs (well X) in a cross-coupled quad of wells
-y_q2 = 11.5
-y_q1 = 19.6
-upper = channel(y_q1 + 5 + 1.0, ["vss", "np_m", "np_r", "dn_m", "dn_r", "in", "xr"])
-middle = channel(y_q2 + 5.9, ["vref", "nn_m", "nn_r"])
-lower = channel(y_q2 - 4.2, ["vss", "np_m", "np_r", "dn_m", "dn_r", "in", "xr"])
+# pmos followers (well np) and X outputs (well X) in a cross-coupled quad of wells, drains to the middle
+y_q2, y_q1 = 9.5, 23.5
+q2_gates = channel(7.3, ["vref", "nn_m", "nn_r"])
+q2_middle = channel(15.1, ["dn_m", "dn_r", "vss", "in", "np_m", "xr", "np_r"])
+q1_middle = channel(19.3, ["np_r", "xr", "np_m", "in", "vss", "dn_m", "dn_r"])
+q1_gates = channel(29.5, ["nn_m", "nn_r", "vref"])
 gap = 2.6
 quad = [("p1", 1.86), ("p2", 4.98), ("p2", 4.98), ("p1", 1.86)]
 size = {"p1": (10, 2), "p2": (30, 6)}
@@ -275,6 +294,7 @@ rows = {y_q1: ["m", "m", "r", "r"], y_q2: ["r", "r", "m", "m"]}
 span = sum(width + 1.3 + 1.24 for _, width in quad) + gap * 3
 for y, halves in rows.items():
     x = -span / 2
+    strips, gates = (q1_middle, q1_gates) if y == y_q1 else (q2_middle, q2_gates)
     for i, ((kind, width), half) in enumerate(zip(quad, halves)):
         w, ng = size[kind]
         body = "np_" + half if kind == "p1" else {"m": "in", "r": "xr"}[half]
@@ -282,19 +302,16 @@ for y, halves in rows.items():
         gate = "vref" if kind == "p1" else "nn_" + half
         x += 0.62
         outer_tap = i < 2
-        tap_x = x if outer_tap else x + width + 0.3
-        device_x = x + 1.3 if outer_tap else x
-        up = y == y_q1
-        device = Mos("pmosHV", device_x, y, w, 0.4, ng, drain, gate, body, mirror=not outer_tap)
-        device.wire(upper if up else lower, middle, up=up, gate_at=(0,) if up else (ng - 1,))
-        tap_box = tap("ntap1", tap_x, y + 1.5 if up else y, 1, 3.5, body, upper if up else lower)
-        well(body, box_of(device), tap_box)
+        device = Mos("pmosHV", x + 1.3 if outer_tap else x, y, w, 0.4, ng, drain, gate, body, mirror=not outer_tap)
+        device.wire(strips, gates, up=y == y_q2)
+        tap_box = tap("ntap1", x if outer_tap else x + width + 0.3, y if y == y_q2 else y + 1.5, 1, 3.5, body, strips)
+        well(body, device.box(), tap_box)
         x += width + 1.3 + 0.62 + gap
 
 # X-stage pmos sources of both halves in one well above the quads
-y_xsp = 31.6
-xsp_below = channel(29.8, ["vdd", "np_m", "np_r"])
-xsp_gates = channel(y_xsp + 4 + 1.0, ["vbp"])
+y_xsp = 33.1
+xsp_below = channel(31.3, ["vdd", "np_m", "np_r"])
+xsp_gates = channel(38.1, ["vbp"])
 xsp = [Mos("pmosHV", x, y_xsp, 32, 1, 8, net, "vbp", "vdd", mirror=x < 0)
        for x, net in ((-0.5 - activ_width(8, 1), "np_m"), (0.5, "np_r"))]
 for device in xsp:
@@ -302,7 +319,7 @@ for device in xsp:
 well("vdd", *[device.box() for device in xsp],
      *[tap("ntap1", x, y_xsp, 1, 4, "vdd", xsp_below) for x in (-13.3, 12.3)])
 
-# Feedback switches of both halves, below the input row
+# Switch gates and the channels of the resistor array, both halves
 y_switch = -13.6
 switch_gates = channel(-7.6, ["vss", "sel2k", "sel5k"])
 y_array = -27.3
@@ -316,12 +333,21 @@ def bus(net, y, width=0.3):
     return Track(net, y, width, "Metal4")
 
 
-rails = {"vss": bus("vss", -33.0, 1.0), "vdd": bus("vdd", 37.6, 1.0)}
-buses = {net: bus(net, 39.0 + 0.6 * i) for i, net in enumerate(["vbp", "vbn", "vbnc", "vbpc", "ccen"])}
+rails = {"vss": bus("vss", -33.0, 1.0), "vdd": bus("vdd", 40.0, 1.0)}
+buses = {net: bus(net, 41.4 + 0.6 * i) for i, net in enumerate(["vbp", "vbn", "vbnc", "vbpc", "ccen"])}
+
+# Centre straps shared by both halves
+riser(-13.0, above["vref"], q2_gates["vref"], q1_gates["vref"])
+riser(13.0, rails["vss"], below["vss"], q2_middle["vss"], q1_middle["vss"])
+riser(13.6, below["vdd"], xsp_below["vdd"], rails["vdd"])
+riser(0.0, xsp_gates["vbp"], buses["vbp"])
+ports = [q2_gates["vref"], switch_gates["sel2k"], switch_gates["sel5k"], array_top["fbn"], array_top["fbp"],
+         *rails.values(), *buses.values()]
 
 
 # One OFCC with its feedback network; the replica is drawn at u = x, the main half mirrored
 
+C_ZF_SIDE, R_ZF_LENGTH = 10.5, 6.5
 GLOBAL = {"vdd", "vss", "vref", "vbn", "vbp", "vbnc", "vbpc", "sel2k", "sel5k", "ccen"}
 PORTS = {"m": {"x": "in", "w": "outn", "zc": "zcm", "fb": "fbn"},
          "r": {"x": "xr", "w": "outp", "zc": "zcr", "fb": "fbp"}}
@@ -335,81 +361,99 @@ def half(side, h):
         return u if side > 0 else -u - width
 
     def mos(kind, u, y, w, l, ng, d, g, s):
-        width = activ_width(ng, l)
-        return Mos(kind, x(u, width), y, w, l, ng, n(d), n(g), n(s), mirror=side < 0)
+        return Mos(kind, x(u, activ_width(ng, l)), y, w, l, ng, n(d), n(g), n(s), mirror=side < 0)
 
     def res(u, y, w, l, lying=False):
         return Res(x(u, l if lying else w), y, w, l, lying)
 
     def chan(y, nets):
-        return channel(y, [n(net) for net in nets])
+        return channel(y, [n(net) if net else None for net in nets])
 
-    def legs(kind, u, y, w, l, pattern, nets, strips, gates, up, dummy_l=None):
-        """One row of single-finger units at a pitch of 1.9 um, in the order of pattern from the centre out."""
+    def legs(kind, u, y, w, l, pattern, pitch, nets, strips, gates, up, dummy_l, shift=0.0):
+        """One row of single-finger units, in the order of pattern from the centre out."""
         units = []
         for i, letter in enumerate(pattern):
-            length = dummy_l if letter == "D" and dummy_l else l
-            unit = mos(kind, u + 1.9 * i, y, w, length, 1, *nets[letter])
-            unit.wire(strips, gates, up=up)
+            unit = mos(kind, u + pitch * i, y, w, dummy_l if letter == "D" else l, 1, *nets[letter])
+            unit.wire(strips, gates if letter != "D" else None, up=up, shift=shift)
             units.append(unit)
         if kind == "pmosHV":
             rect("pSD", min(unit.x for unit in units) - 0.18, y - 0.4, max(unit.x + unit.width for unit in units) + 0.18,
                  y + w + 0.4)
         return units
 
+    def ends(resistor):
+        """The heads of a lying resistor, inner one first."""
+        return sorted(resistor.heads, key=lambda head: abs(head.center().x))
+
     # X-stage nmos current source, beside the input row
     bias_n = chan(5.5, ["vbn"])
-    xsn = mos("nmosHV", 14.2, -1.0, 10, 1, 2, "nn", "vbn", "vss")
-    xsn.wire(centre_below[h], bias_n, up=False)
+    mos("nmosHV", 14.2, -1.0, 10, 1, 2, "nn", "vbn", "vss").wire(below, bias_n, up=False)
 
-    # nmos Z mirror: legs, cascodes and source resistors
-    u_mirror, y_mirror, y_cascode = 19.5, -2.0, 6.5
-    mirror_gates = chan(-3.6, ["vss", "dn"])
-    shared = chan(0.5, ["vss", "sni", "sno", "snc", "kni", "kno", "knc", "dn", "z", "zc"])
-    cascode_gates = chan(8.5, ["vbnc", "vss"])
-    legs("nmosHV", u_mirror, y_mirror, 1.875, 1, "DIOIOCOIOID",
-         {"I": ("kni", "dn", "sni"), "O": ("kno", "dn", "sno"), "C": ("knc", "dn", "snc"), "D": ("vss",) * 3},
-         shared, mirror_gates, up=True)
-    legs("nmosHV", u_mirror, y_cascode, 1, 0.45, "DIOIOCOIOID",
-         {"I": ("dn", "vbnc", "kni"), "O": ("z", "vbnc", "kno"), "C": ("zc", "vbnc", "knc"), "D": ("vss",) * 3},
-         shared, cascode_gates, up=False, dummy_l=1)
-    for u in (u_mirror - 1.5, u_mirror + 1.9 * 11 + 0.3):
-        tap("ptap1", x(u, 1), y_mirror, 1, y_cascode + 1 - y_mirror, "vss", shared)
-    sources = [res(u_mirror + 0.8 * i, y, w, l, lying=True)
-               for i, (y, w, l) in enumerate([(-8.2, 3, 10.6), (-12.2, 3, 10.6), (-14.0, 0.5, 6.93)])]
-    for resistor, net in zip(sources, ["sni", "sno", "snc"]):
-        head, tail = (resistor.heads[0], resistor.heads[1]) if side > 0 else (resistor.heads[1], resistor.heads[0])
-        riser(head.center().x, Spot(head.center().y), shared[n(net)])
-        riser(tail.center().x, Spot(tail.center().y), mirror_gates["vss"])
-    riser(x(17.3), mirror_gates[n("dn")], shared[n("dn")], centre_lower[n("dn")], centre_upper[n("dn")])
-
-    # pmos Z mirror: legs and cascodes in one well
-    u_pmos, y_pcascode, y_pmirror = 20.5, 11.6, 20.8
-    pcascode_gates = chan(10.0, ["vdd", "vbpc"])
-    pshared = chan(14.2, ["dp", "z", "zc", "kpi", "kpo", "kpc", "vdd"])
-    pmirror_gates = chan(23.8, ["dp", "vdd"])
-    cascodes = legs("pmosHV", u_pmos, y_pcascode, 2, 0.4, "DIOIOCOIOID",
-                    {"I": ("dp", "vbpc", "kpi"), "O": ("z", "vbpc", "kpo"), "C": ("zc", "vbpc", "kpc"), "D": ("vdd",) * 3},
-                    pshared, pcascode_gates, up=True, dummy_l=0.6)
-    mirrors = legs("pmosHV", u_pmos, y_pmirror, 2, 0.6, "DIOIOCOIOID",
+    # pmos Z mirror: legs below, cascodes above, in one well
+    # The mirror gates and the input cascode's drain share one track, so dp stays short.
+    u_pmos, y_pmirror, y_pcascode = 20.5, -3.96, 3.2
+    pbottom = chan(-8.16, ["vdd", "spi", "spo", "spc", "kpi", "kpo", "kpc"])
+    pmiddle = chan(-1.0, ["dp", "vdd", "kpi", "kpo", "kpc", "zc", "z"])
+    pcgates = chan(6.2, ["vbpc"])
+    mirrors = legs("pmosHV", u_pmos, y_pmirror, 2, 0.6, "DIOIOCOIOID", 1.6,
                    {"I": ("kpi", "dp", "vdd"), "O": ("kpo", "dp", "vdd"), "C": ("kpc", "dp", "vdd"), "D": ("vdd",) * 3},
-                   pshared, pmirror_gates, up=False)
-    taps = [tap("ntap1", x(u, 1), y_pcascode, 1, y_pmirror + 2 - y_pcascode, "vdd", pshared)
-            for u in (u_pmos - 1.5, u_pmos + 1.9 * 11 + 0.3)]
-    well("vdd", *[unit.box() for unit in cascodes + mirrors], *taps)
-    riser(x(16.0), centre_below[h][n("dp")], pshared[n("dp")], pmirror_gates[n("dp")])
-    riser(x(38.6), shared[n("z")], Spot(13.02, "Metal3"), pshared[n("z")])
-    riser(x(37.6), shared[n("zc")], pshared[n("zc")])
+                   pbottom, pmiddle, up=False, dummy_l=0.6, shift=0.3)
+    cascodes = legs("pmosHV", u_pmos, y_pcascode, 2, 0.4, "DIOIOCOIOID", 1.6,
+                    {"I": ("dp", "vbpc", "kpi"), "O": ("z", "vbpc", "kpo"), "C": ("zc", "vbpc", "kpc"), "D": ("vdd",) * 3},
+                    pmiddle, pcgates, up=False, dummy_l=0.6)
+    taps = [tap("ntap1", x(u, 1), y_pmirror, 1, y_pcascode + 2 - y_pmirror, "vdd", pbottom)
+            for u in (u_pmos - 1.5, u_pmos + 1.6 * 10 + 1.28 + 0.3)]
+    well("vdd", *[unit.box() for unit in mirrors + cascodes], *taps)
+    for u, net in ((38.3, "kpi"), (38.9, "kpo"), (39.5, "kpc")):
+        riser(x(u), pbottom[n(net)], pmiddle[n(net)])
+    riser(x(18.6), below[n("dp")], pmiddle[n("dp")])
+
+    # Zero resistor between the two cascode rows
+    r_zf = res(31.5, 6.9, 1, R_ZF_LENGTH, lying=True)
+    zf_head, z_head = ends(r_zf)
+
+    # nmos Z mirror: cascodes below, legs above, source resistors on top
+    u_nmos, y_ncascode, y_nmirror = 19.5, 9.4, 15.56
+    ncgates = chan(8.4, ["vbnc"])
+    nmiddle = chan(11.0, ["z", "zc", "knc", "kno", "kni", "vss", "dn"])
+    ntop = chan(18.1, ["knc", "kno", "kni", "snc", "sno", "sni", "vss"])
+    legs("nmosHV", u_nmos, y_ncascode, 1, 0.45, "DIOIOCOIOID", 1.9,
+         {"I": ("dn", "vbnc", "kni"), "O": ("z", "vbnc", "kno"), "C": ("zc", "vbnc", "knc"), "D": ("vss",) * 3},
+         nmiddle, ncgates, up=True, dummy_l=1)
+    legs("nmosHV", u_nmos, y_nmirror, 1.875, 1, "DIOIOCOIOID", 1.9,
+         {"I": ("kni", "dn", "sni"), "O": ("kno", "dn", "sno"), "C": ("knc", "dn", "snc"), "D": ("vss",) * 3},
+         ntop, nmiddle, up=True, dummy_l=1, shift=0.45)
+    for u in (u_nmos - 1.5, u_nmos + 1.9 * 11 + 0.3):
+        tap("ptap1", x(u, 1), y_ncascode, 1, y_nmirror + 1.875 - y_ncascode, "vss", nmiddle)
+    for u, net in ((18.2, "knc"), (18.8, "kno"), (19.4, "kni")):
+        riser(x(u), nmiddle[n(net)], ntop[n(net)])
+    sources = [res(u_nmos + 0.8 * i, y, w, l, lying=True)
+               for i, (y, w, l) in enumerate([(22.5, 3, 10.6), (26.4, 3, 10.6), (30.3, 0.5, 6.93)])]
+    for resistor, net in zip(sources, ["sni", "sno", "snc"]):
+        tail, head = ends(resistor)
+        riser(head.center().x, Spot(head.center().y), ntop[n(net)])
+        riser(tail.center().x, Spot(tail.center().y), ntop["vss"])
+    riser(x(17.3), q2_middle[n("dn")], nmiddle[n("dn")], q1_middle[n("dn")])
+
+    # Z capacitors over the mirrors: C_Zf with its zero resistor, and Cc
+    cap(x(25.0, C_ZF_SIDE), -4.5, C_ZF_SIDE)
+    cap(x(24.0, 12.595), 10.4, 12.595)
+    rect("TopMetal1", x(30.4), 5.0, x(32.04), 8.62)
+    plate_via(zf_head.center().x, 7.8)
+    riser(zf_head.center().x, Spot(zf_head.center().y), Spot(7.8, "Metal3"))
+    rect("TopMetal1", x(35.0), 15.18, x(39.1), 16.82)
+    plate_via(z_head.center().x, 16.0)
+    riser(z_head.center().x, pmiddle[n("z")], Spot(z_head.center().y), nmiddle[n("z")], Spot(16.0, "Metal3"))
+    riser(x(40.2), pmiddle[n("zc")], nmiddle[n("zc")])
 
     # W buffer, nmos row: Cc switch, follower, its sink and the output nmos
     y_buffer = 0.0
     buffer_below = chan(-5.0, ["vss", "vdd", "bn", "w", "ccplate"])
     buffer_gates = chan(7.0, ["z", "vbn", "bp", "ccen"])
-    xswcc = mos("nmosHV", 45.5, y_buffer, 6, 0.45, 1, "ccplate", "ccen", "vss")
-    xbn1 = mos("nmosHV", 47.2, y_buffer, 16, 0.45, 4, "vdd", "z", "bn")
-    xsbn = mos("nmosHV", 51.4, y_buffer, 20, 1, 4, "bn", "vbn", "vss")
-    xbn2 = mos("nmosHV", 57.8, y_buffer, 48, 0.45, 12, "vdd", "bp", "w")
-    for device in (xswcc, xbn1, xsbn, xbn2):
+    for device in (mos("nmosHV", 45.5, y_buffer, 6, 0.45, 1, "ccplate", "ccen", "vss"),
+                   mos("nmosHV", 47.2, y_buffer, 16, 0.45, 4, "vdd", "z", "bn"),
+                   mos("nmosHV", 51.4, y_buffer, 20, 1, 4, "bn", "vbn", "vss"),
+                   mos("nmosHV", 57.8, y_buffer, 48, 0.45, 12, "vdd", "bp", "w")):
         device.wire(buffer_below, buffer_gates, up=False)
     for u in (44.0, 68.6):
         tap("ptap1", x(u, 1), y_buffer, 1, 6, "vss", buffer_below)
@@ -434,69 +478,45 @@ def half(side, h):
     well("vdd", *[device.box() for device in xsbp],
          *[tap("ntap1", x(u, 1), y_sbp + 1, 1, 3, "vdd", source_above) for u in (47.5, 72.2)])
 
-    # Z capacitors over the mirrors, the zero resistor below them
-    c_zf = cap(x(25.0, 10.5), -2.5, 10.5)
-    c_c = cap(x(24.0, 12.595), 11.0, 12.595)
-    rect("TopMetal1", x(34.0), 2.2, x(40.6), 3.84)
-    rect("TopMetal1", x(35.0), 12.2, x(39.4), 13.84)
-    plate_via(x(38.6), 13.02)
-    r_zf = res(33.0, -8.2, 1, 6.5, lying=True)
-    inner, outer = sorted(r_zf.heads, key=lambda head: abs(head.center().x))
-    riser(inner.center().x, Spot(inner.center().y), shared[n("z")])
-    plate_via(outer.center().x, 3.02)
-    riser(outer.center().x, Spot(outer.center().y), Spot(3.02, "Metal3"))
-
     # Feedback switches
-    xsw5k = mos("nmosHV", 1.0, y_switch, 10, 0.45, 2, "end5k", "sel5k", "x")
-    xsw2k = mos("nmosHV", 3.5, y_switch, 25, 0.45, 5, "end2k", "sel2k", "x")
-    for device in (xsw5k, xsw2k):
+    for device in (mos("nmosHV", 1.0, y_switch, 10, 0.45, 2, "end5k", "sel5k", "x"),
+                   mos("nmosHV", 3.5, y_switch, 25, 0.45, 5, "end2k", "sel2k", "x")):
         device.wire(array_top, switch_gates, up=False)
     tap("ptap1", x(8.5, 1), y_switch, 1, 5, "vss", switch_gates)
-    riser(x(0.45), array_top[n("x")], centre_below[h][n("x")], lower[n("x")], upper[n("x")])
 
     # Centre nets of this half
-    riser(x(11.0), above[n("np")], lower[n("np")], upper[n("np")], xsp_below[n("np")])
-    riser(x(12.0), below[n("nn")], middle[n("nn")])
+    riser(x(2.6), array_top[n("x")], below[n("x")], q2_middle[n("x")], q1_middle[n("x")])
+    riser(x(11.0), above[n("np")], q2_middle[n("np")], q1_middle[n("np")], xsp_below[n("np")])
+    riser(x(12.0), below[n("nn")], q2_gates[n("nn")], q1_gates[n("nn")])
     riser(x(9.0), switch_gates["vss"], below["vss"])
     riser(x(14.9), bias_n["vbn"], buses["vbn"])
 
     # Supplies
-    riser(x(41.2), rails["vss"], mirror_gates["vss"], shared["vss"], cascode_gates["vss"])
-    riser(x(42.2), pcascode_gates["vdd"], pshared["vdd"], pmirror_gates["vdd"], rails["vdd"])
+    rect("Metal4", x(35.8), -4.95, x(41.2), -4.65)
+    via("Metal4", x(35.8), -4.8)
+    riser(x(41.2), rails["vss"], Spot(-4.8, "Metal4"), nmiddle["vss"], ntop["vss"])
+    riser(x(42.2), pbottom["vdd"], pmiddle["vdd"], rails["vdd"])
     riser(x(74.2), rails["vss"], buffer_below["vss"], between["vss"])
     riser(x(73.5), buffer_below["vdd"], source_above["vdd"], rails["vdd"])
-    rect("Metal4", x(35.8), -2.95, x(41.2), -2.65)
-    via("Metal4", x(35.8), -2.8)
-    via("Metal3", x(41.2), -2.8)
 
     # Bias lines and the Cc switch
-    riser(x(43.0), cascode_gates["vbnc"], buses["vbnc"])
-    riser(x(43.6), pcascode_gates["vbpc"], buses["vbpc"])
+    riser(x(43.0), ncgates["vbnc"], buses["vbnc"])
+    riser(x(43.6), pcgates["vbpc"], buses["vbpc"])
     riser(x(44.2), buffer_gates["vbn"], buses["vbn"])
     riser(x(44.8), buffer_gates["ccen"], buses["ccen"])
     riser(x(46.0), output_gates["vbp"], buses["vbp"])
-    rect("Metal4", x(36.9), 10.55, x(45.4), 10.85)
-    via("Metal4", x(36.9), 10.7)
-    riser(x(45.4), buffer_below[n("ccplate")], Spot(10.7, "Metal4"))
+    rect("Metal4", x(36.9), 9.95, x(45.4), 10.25)
+    via("Metal4", x(36.9), 10.1)
+    riser(x(45.4), buffer_below[n("ccplate")], Spot(10.1, "Metal4"))
 
     # W buffer nets
-    riser(x(46.3), shared[n("z")], buffer_gates[n("z")], follower_gates[n("z")])
+    riser(x(46.3), nmiddle[n("z")], buffer_gates[n("z")], follower_gates[n("z")])
     riser(x(47.0), buffer_gates[n("bp")], between[n("bp")], source_above[n("bp")])
     riser(x(57.5), buffer_below[n("bn")], output_gates[n("bn")])
     riser(x(68.4), buffer_below[n("w")], between[n("w")])
-    for track in (between[n("w")], pshared[n("zc")], centre_below[h][n("x")]):
-        ports.append(track)
+    ports.extend([between[n("w")], pmiddle[n("zc")], below[n("x")]])
 
 
-centre_below = {"m": below, "r": below}
-ports = [middle["vref"], switch_gates["sel2k"], switch_gates["sel5k"], array_top["fbn"], array_top["fbp"],
-         *rails.values(), *buses.values()]
-riser(-13.0, above["vref"], middle["vref"])
-riser(13.0, rails["vss"], below["vss"], above["vss"], lower["vss"], upper["vss"])
-riser(13.6, below["vdd"], xsp_below["vdd"], rails["vdd"])
-riser(0.0, xsp_gates["vbp"], buses["vbp"])
-centre_lower = lower
-centre_upper = upper
 half(-1, "m")
 half(1, "r")
 
@@ -510,6 +530,7 @@ for unit, name in zip(units, order):
         bottom, top_head = unit.heads
         rect("Metal1", bottom.center().x - 0.25, bottom.bottom, bottom.center().x + 0.25, top_head.top)
         unit.strap(0, array_bottom["vss"])
+        riser(bottom.center().x, array_bottom["vss"], rails["vss"])
 for string in ("2k_m", "5k_m", "2k_r", "5k_r"):
     chain = [unit for unit, name in zip(units, order) if name == string]
     if string.endswith("_m"):
@@ -522,9 +543,6 @@ for string in ("2k_m", "5k_m", "2k_r", "5k_r"):
         one.strap(end, jumper)
         other.strap(end, jumper)
 
-for end in (0, -1):
-    riser(units[end].heads[0].center().x, array_bottom["vss"], rails["vss"])
-
 for track in tracks:
     track.draw()
 
@@ -533,10 +551,25 @@ for track in ports:
     label(track.net, track.metal, min(track.xs), track.y)
 
 # Thick gate oxide over every MOS row
+# Close gaps under 3 um and then drop slivers under 1 um, so TGO.e and TGO.f hold between rows.
 oxide = pya.Region()
 for x0, y0, x1, y1 in mos_boxes:
     oxide.insert(pya.Box(nm(x0 - 1.0), nm(y0 - 1.0), nm(x1 + 1.0), nm(y1 + 1.0)))
-top.shapes(layer["ThickGateOx"]).insert(oxide.merged().sized(nm(1.0)).sized(-nm(1.0)))
+oxide = oxide.merged().sized(nm(1.5)).sized(-nm(1.5)).sized(-nm(0.5)).sized(nm(0.5))
+top.shapes(layer["ThickGateOx"]).insert(oxide)
+
+# Wells tied to a signal, for the junction diodes that the extraction leaves out
+nwell = pya.Region(top.begin_shapes_rec(layer["NWell"])).merged()
+for net in sorted(wells):
+    if net == "vdd":
+        continue
+    mine = pya.Region()
+    for box in wells[net]:
+        mine.insert(pya.Box(nm(box[0]), nm(box[1]), nm(box[2]), nm(box[3])))
+    drawn = nwell.interacting(mine)
+    sizes = ", ".join(f"{polygon.bbox().width() / 1000:.2f} x {polygon.bbox().height() / 1000:.2f}" for polygon in drawn.each())
+    print(f"tia_core: well {net}: {drawn.count()} piece(s) of {sizes} um, area {drawn.area() / 1e6:.2f} um2, "
+          f"perimeter {drawn.perimeter() / 1e3:.2f} um")
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 options = pya.SaveLayoutOptions()
