@@ -232,6 +232,14 @@ def riser(x, *joined):
         track.xs.append(x)
 
 
+def jog(head, x, track):
+    """From a resistor head on Metal1 along Metal2 to a riser at x, up or down to a track."""
+    hx, hy = head.center().x, head.center().y
+    via("Metal1", hx, hy)
+    rect("Metal2", min(hx, x) - 0.25, hy - 0.15, max(hx, x) + 0.25, hy + 0.15)
+    riser(x, Spot(hy, "Metal2"), track)
+
+
 def cap(x, y, side):
     """A square cmim with its MIM corner at x, y."""
     cell = pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
@@ -320,12 +328,12 @@ well("vdd", *[device.box() for device in xsp],
      *[tap("ntap1", x, y_xsp, 1, 4, "vdd", xsp_below) for x in (-13.3, 12.3)])
 
 # Switch gates and the channels of the resistor array, both halves
-y_switch = -13.6
-switch_gates = channel(-7.6, ["vss", "sel2k", "sel5k"])
-y_array = -27.3
-array_top = channel(-20.8, ["j2k_m", "j5k_m", "j2k_r", "j5k_r", "fbn", "fbp",
+y_switch = -17.2
+switch_gates = channel(-11.2, ["vss", "sel2k", "sel5k"])
+y_array = -30.9
+array_top = channel(-24.4, ["j2k_m", "j5k_m", "j2k_r", "j5k_r", "fbn", "fbp",
                             "end2k_m", "end5k_m", "end2k_r", "end5k_r", "in", "xr"])
-array_bottom = channel(-30.7, ["vss", "j2k_m", "j5k_m", "j2k_r", "j5k_r"])
+array_bottom = channel(-34.3, ["vss", "j2k_m", "j5k_m", "j2k_r", "j5k_r"])
 
 
 # Supply rails and bias buses on Metal4
@@ -333,7 +341,7 @@ def bus(net, y, width=0.3):
     return Track(net, y, width, "Metal4")
 
 
-rails = {"vss": bus("vss", -33.0, 1.0), "vdd": bus("vdd", 40.0, 1.0)}
+rails = {"vss": bus("vss", -36.6, 1.0), "vdd": bus("vdd", 40.0, 1.0)}
 buses = {net: bus(net, 41.4 + 0.6 * i) for i, net in enumerate(["vbp", "vbn", "vbnc", "vbpc", "ccen"])}
 
 # Centre straps shared by both halves
@@ -391,22 +399,31 @@ def half(side, h):
 
     # pmos Z mirror: legs below, cascodes above, in one well
     # The mirror gates and the input cascode's drain share one track, so dp stays short.
-    u_pmos, y_pmirror, y_pcascode = 20.5, -3.96, 3.2
-    pbottom = chan(-8.16, ["vdd", "spi", "spo", "spc", "kpi", "kpo", "kpc"])
+    u_pmos, y_pmirror, y_pcascode = 20.5, -4.25, 3.2
+    pbottom = chan(-8.45, ["vdd", "spi", "spo", "spc", "kpi", "kpo", "kpc"])
     pmiddle = chan(-1.0, ["dp", "vdd", "kpi", "kpo", "kpc", "zc", "z"])
     pcgates = chan(6.2, ["vbpc"])
-    mirrors = legs("pmosHV", u_pmos, y_pmirror, 2, 0.6, "DIOIOCOIOID", 1.6,
-                   {"I": ("kpi", "dp", "vdd"), "O": ("kpo", "dp", "vdd"), "C": ("kpc", "dp", "vdd"), "D": ("vdd",) * 3},
-                   pbottom, pmiddle, up=False, dummy_l=0.6, shift=0.3)
+    mirrors = legs("pmosHV", u_pmos, y_pmirror, 2.25, 0.4, "DIOIOCOIOID", 1.6,
+                   {"I": ("kpi", "dp", "spi"), "O": ("kpo", "dp", "spo"), "C": ("kpc", "dp", "spc"), "D": ("vdd",) * 3},
+                   pbottom, pmiddle, up=False, dummy_l=0.4, shift=0.3)
     cascodes = legs("pmosHV", u_pmos, y_pcascode, 2, 0.4, "DIOIOCOIOID", 1.6,
                     {"I": ("dp", "vbpc", "kpi"), "O": ("z", "vbpc", "kpo"), "C": ("zc", "vbpc", "kpc"), "D": ("vdd",) * 3},
-                    pmiddle, pcgates, up=False, dummy_l=0.6)
+                    pmiddle, pcgates, up=False, dummy_l=0.4)
     taps = [tap("ntap1", x(u, 1), y_pmirror, 1, y_pcascode + 2 - y_pmirror, "vdd", pbottom)
-            for u in (u_pmos - 1.5, u_pmos + 1.6 * 10 + 1.28 + 0.3)]
+            for u in (u_pmos - 1.5, u_pmos + 1.6 * 10 + 1.08 + 0.3)]
     well("vdd", *[unit.box() for unit in mirrors + cascodes], *taps)
     for u, net in ((38.3, "kpi"), (38.9, "kpo"), (39.5, "kpc")):
         riser(x(u), pbottom[n(net)], pmiddle[n(net)])
     riser(x(18.6), below[n("dp")], pmiddle[n("dp")])
+
+    # pmos source resistors below, their vdd ends in one column
+    degeneration = [res(42.0 - l, y, w, l, lying=True)
+                    for y, w, l in [(-12.4, 3, 22), (-16.3, 3, 22), (-17.7, 0.5, 14.86)]]
+    for resistor, net, u in zip(degeneration, ["spi", "spo", "spc"], [None, 20.4, None]):
+        head, tail = ends(resistor)
+        jog(head, x(u) if u else head.center().x, pbottom[n(net)])
+    riser(ends(degeneration[0])[1].center().x, *[Spot(ends(r)[1].center().y) for r in degeneration],
+          pbottom["vdd"], pmiddle["vdd"], rails["vdd"])
 
     # Zero resistor between the two cascode rows
     r_zf = res(31.5, 6.9, 1, R_ZF_LENGTH, lying=True)
@@ -495,7 +512,6 @@ def half(side, h):
     rect("Metal4", x(35.8), -4.95, x(41.2), -4.65)
     via("Metal4", x(35.8), -4.8)
     riser(x(41.2), rails["vss"], Spot(-4.8, "Metal4"), nmiddle["vss"], ntop["vss"])
-    riser(x(42.2), pbottom["vdd"], pmiddle["vdd"], rails["vdd"])
     riser(x(74.2), rails["vss"], buffer_below["vss"], between["vss"])
     riser(x(73.5), buffer_below["vdd"], source_above["vdd"], rails["vdd"])
 
