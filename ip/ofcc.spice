@@ -41,8 +41,8 @@ xncc zc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter cascode
 * Z capacitor
 * The series resistor puts a zero near 550 MHz against the X pole, so the 5 kOhm loop keeps 60 deg at fast_hot.
 * Its rppd and cap_cmim follow the corners of R_F and C_Zf, so the zero stays near a fixed multiple of the crossover.
-xrzf z zf vss rppd w=1u l=6.5u b=0 $ 1.7 kOhm, zero against the X pole
-xczf zf vss cap_cmim w=10.5u l=10.5u $ 165 fF, with the zero sets the crossover for bw_5k 130 MHz at slow_hot
+xrzf z zf vss rppd w=1u l=6.32u b=0 $ 1.65 kOhm, scaled with C_Zf so the zero against the X pole stays put
+xczf zf vss cap_cmim w=10.65u l=10.65u $ 172 fF, raised from 10.5 um for overshoot_2k at fast_hot on the extracted core
 
 * W buffer followers
 xsbp bp vbp vdd vdd sg13_hv_pmos w=64u l=1u ng=16 $ four pmos units, 100 uA

@@ -355,7 +355,7 @@ ports = [q2_gates["vref"], switch_gates["sel2k"], switch_gates["sel5k"], array_t
 
 # One OFCC with its feedback network; the replica is drawn at u = x, the main half mirrored
 
-C_ZF_SIDE, R_ZF_LENGTH = 10.5, 6.5
+C_ZF_SIDE, R_ZF_LENGTH = 10.65, 6.32
 GLOBAL = {"vdd", "vss", "vref", "vbn", "vbp", "vbnc", "vbpc", "sel2k", "sel5k", "ccen"}
 PORTS = {"m": {"x": "in", "w": "outn", "zc": "zcm", "fb": "fbn"},
          "r": {"x": "xr", "w": "outp", "zc": "zcr", "fb": "fbp"}}
