@@ -33,3 +33,17 @@ Each entry is a failure that was met while designing, with its cause and the fix
 | xnmi left 106 mV of V_DS margin at fast_hot | The cascode line set a fixed mirror V_DS while I_q and V_DS,sat peak there. | A weaker cascode diode whose V_GS rises with the overdrive, and a shorter rppd. |
 | xpci left 65 mV of V_DS margin at ff MOS, wcs passives, -40 C, 3.6 V (a crossing) | The pmos cascode line set the mirror V_SD with an rppd drop, which is largest with wcs resistors, while fast, cold pmos have the least V_SG to give it back. | The cascode diode runs at four times the cascode's current density and the rppd is shorter (30 um), so the drop follows the pmos overdrive. The crossing now keeps 116 mV. |
 | xnci left 99.6 mV of V_DS margin at slow_cold | The nmos cascode's drop was set for the fast corner. | The same cascode line change, 159 mV at slow_cold. |
+
+## Layout of the core
+
+The figures in this table are from the extracted core, in single-bench runs made while drawing (`signoff sim signoff/tia.toml step --corner fast_hot` and `ac --corner slow_hot`), with the well junctions of the X and W pmos added in tia_top. The failing layouts were not committed, apart from the first floorplan of commit 8d79a98.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `klayout -zz -r` ended with status 0 and wrote no GDS when a PCell came out at the wrong size | KLayout's Python turns `sys.exit("text")` into status 0 and drops the text. | The script prints the message and exits with status 1. |
+| LVS found both feedback strings shorted along their jumpers | Each string had one Metal2 track per channel, drawn from its first via to its last across all of its jumpers. | Every jumper is a track of its own. |
+| TGO.e and TGO.f between MOS rows | Thick oxide drawn around each device left gaps and slivers under 0.86 um where rows of different heights met. | The oxide is one region, closed over gaps under 3 um and then opened to drop slivers under 1 um. |
+| NBL.c, NBL.d and NW.b1 between the signal-tied wells | ntap1 always draws nBuLay 0.24 um beyond the tap, which needs 2.2 um to another net's well and 3.2 um to another net's nBuLay. | Each tap sits on the far side of its well, is shorter than its device and is offset from the taps of the next row, and the wells are 2.6 um apart. |
+| pSD.b between single-finger pmos units | Each PCell draws its own pSD 0.18 um beyond its Activ, which left gaps of 0.26 um at a 1.9 um pitch. | One pSD rectangle covers each row of units. |
+| overshoot_2k of 10.1 % at fast_hot and bw_5k of 132.1 MHz at slow_hot on the first floorplan | The mirror-gate nodes dp and dn carried 28 to 32 fF of wiring, which lowered the mirror poles. In the schematic, 30 fF on each added 5 points of overshoot at fast_hot, against 0.6 points for 30 fF on X. | The quads drain into one middle channel, the pmos mirror sits at the height of the input row, the mirror gates and the input cascode's drain share one track, dummy gates are tied to their sources, and X, Z, dp and dn are drawn at the least width. dp fell to 19 to 21 fF and dn to 24 to 25 fF. |
+| overshoot_2k of 8.9 % at fast_hot after that change, with the degenerated pmos mirror | The shorter Z routes (22 fF of wiring) left the 2 kOhm loop less damped. | C_Zf went from 10.5 to 10.65 um and R_zf from 6.5 to 6.32 um, so the zero stays put: 8.48 % at fast_hot and 132.4 MHz at slow_hot. |
