@@ -10,7 +10,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks test bench signoff check offset200 crossings contributions plots clean
+.PHONY: all setup decks test bench signoff check offset200 crossings contributions plots latchup layout-png clean
 
 all: decks
 
@@ -61,6 +61,16 @@ contributions: setup decks
 # Draw the datasheet curves from the last sign-off run
 plots: setup
 	$(PYTHON) doc/plots.py build/signoff/tia/spec --output doc
+
+# Check LU.b on the drawn core with the project's own script
+latchup: setup build/layout/tia_core.gds
+	$(PYTHON) layout/latchup.py build/layout/tia_core.gds
+
+# Draw the core's layout picture
+layout-png: doc/layout.png
+
+doc/layout.png: doc/layout_plot.py build/layout/tia_core.gds | setup
+	$(PYTHON) doc/layout_plot.py build/layout/tia_core.gds --output $@
 
 clean:
 	rm -rf build
