@@ -145,7 +145,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(os.urandom(4000))
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 16)
     assert_refused(check(garbled), "cannot read")
 
 
