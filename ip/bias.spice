@@ -1,6 +1,6 @@
 * OFCC bias
 .subckt bias iref vref vbn vbp vbnc vbpc vdd vss
-+ rcp=30u rcn=45.5u rvu=37u rvd=67u
++ rcp=32.5u rcn=45.5u rvu=37u rvd=67u
 * Junction areas are left at 0, so the kit model computes them from w and ng.
 
 * reference diode, cascoded
@@ -17,7 +17,7 @@ xsp2 vbpc vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 $ one nmos unit, 25 uA, no cas
 * The diode runs at four times the cascode's current density, so the mirror V_SD follows the pmos overdrive
 * and the cascode keeps its margin with fast, cold pmos and wcs resistors.
 xdpc vbpc vbpc kpc vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ eighth of the mirror cascode at 25 uA, overdrive tracks the mirror
-xrpc vdd kpc vss rppd w=0.5u l={rcp} b=0 $ drop that adds to the diode's overdrive for the pmos mirror V_DS
+xrpc vdd kpc vss rppd w=0.5u l={rcp} b=0 $ adds the mirror's source drop and V_DS to the diode's overdrive
 
 * nmos cascode line
 xsn2 vbnc vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4 $ one pmos unit, 25 uA

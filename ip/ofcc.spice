@@ -13,11 +13,16 @@ xn2 dp np x vss sg13_hv_nmos w=24u l=0.45u ng=6 $ moderate inversion for gm, so 
 xp2 dn nn x x sg13_hv_pmos w=60u l=0.4u ng=12 $ well tied to X, no body effect, 3x nmos width for equal gm
 
 * pmos mirror, input at dp
-xpmi kpi dp vdd vdd sg13_hv_pmos w=8u l=0.6u ng=4 $ 0.4 V overdrive at 50 uA, area set by offset
+* The source resistors cut the mirror noise, but their drop lowers dp, which xn2 must absorb at slow_hot,
+* and they slow the mirror pole. The least length gives back the phase that the degeneration costs.
+xpmi kpi dp spi vdd sg13_hv_pmos w=9u l=0.4u ng=4 $ least length for the mirror pole, wider to pay back part of the drop
+xrpi spi vdd vss rppd w=3u l=22u b=0 $ 1.9 kOhm degeneration, as long as the phase margin at fast_hot allows
 xpci dp vbpc kpi vdd sg13_hv_pmos w=8u l=0.4u ng=4 $ wide cascode, small V_DS,sat
-xpmo kpo dp vdd vdd sg13_hv_pmos w=8u l=0.6u ng=4 $ Z leg, matches input
+xpmo kpo dp spo vdd sg13_hv_pmos w=9u l=0.4u ng=4 $ Z leg, matches input
+xrpo spo vdd vss rppd w=3u l=22u b=0 $ matches input degeneration
 xpco z vbpc kpo vdd sg13_hv_pmos w=8u l=0.4u ng=4 $ matches input cascode
-xpmc kpc dp vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 $ quarter leg for zc, one finger of the mirror
+xpmc kpc dp spc vdd sg13_hv_pmos w=2.25u l=0.4u ng=1 $ quarter leg for zc, one finger of the mirror
+xrpc spc vdd vss rppd w=0.5u l=14.86u b=0 $ four times the degeneration for the quarter leg
 xpcc zc vbpc kpc vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ quarter cascode
 
 * nmos mirror, input at dn
