@@ -26,7 +26,9 @@ shell rm -f offset.raw
 set appendwrite
 
 * 5 kOhm, from a supply ramp
-tran 1n 1u
+* uic starts every node at 0 V, as the ramp means. An operating point with vdd at 0 V
+* converges only through ngspice's transient fallback.
+tran 1n 1u uic
 write offset.raw v(outp) v(outn) v(vdd) v(sel2k) v(sel5k)
 .endc
 .end
