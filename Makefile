@@ -5,7 +5,13 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
+# Let a failed signoff show through the tee of its log
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG := signoff/tia.toml
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CROSSINGS := tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold
 BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -39,9 +45,14 @@ test: setup
 bench: setup decks
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1
 
-# Run the whole sign-off
+# Run the whole sign-off of every configuration, one after another
 signoff: setup decks
-	signoff run $(CONFIG) -j $(JOBS)
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	exit $$status
 
 # Run the tests, then the sign-off
 check: test signoff
@@ -52,7 +63,8 @@ offset200: setup decks
 
 # Run the short benches at the crossings, recorded in doc/crossings.md
 crossings: setup decks
-	signoff sim bench/outside_ci.toml op ac step loop --corner tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j $(JOBS) --out build/crossings | tee build/crossings.log
+	signoff sim bench/outside_ci.toml ac step loop --corner $(CROSSINGS) -j $(JOBS) --out build/crossings | tee build/crossings.log
+	signoff sim bench/outside_ci_headroom.toml op --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_headroom | tee -a build/crossings.log
 
 # Rank the noise contributions at fast_hot and tt, recorded in doc/noise_contributions.md
 contributions: setup decks

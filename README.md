@@ -68,7 +68,15 @@ make setup
 make check
 ```
 
-`bash .ci/run` does the same from a clean clone and prints the open items at the end. While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Three runs are made outside CI and recorded in `doc/`: `make offset200` (200 offset samples at slow_cold), `make crossings` (the short benches at the crossings of the ranges) and `make contributions` (the noise of every device).
+`make signoff` runs `signoff run` on every configuration in `signoff/`, one after another:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/tia.toml` | models | every row of the specification, on the drawn core once its layout key is set |
+| `signoff/tia_core.toml` | analog | DRC and LVS of the drawn core, and its 5 kOhm bandwidth extracted |
+| `signoff/tia_headroom.toml` | models | the project's headroom row, always on the schematic, because the op bench probes devices by their schematic names |
+
+`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Add `CONFIG=signoff/tia_headroom.toml` for the op bench. Three runs are made outside CI and recorded in `doc/`: `make offset200` (200 offset samples at slow_cold), `make crossings` (the short benches at the crossings of the ranges) and `make contributions` (the noise of every device).
 
 ## Blocks
 
@@ -81,7 +89,7 @@ make check
 | `ip/tia_top.spice` | tia_core, bias and the replica's dummy capacitor |
 | `bench/` | one ngspice deck per figure, the bench photodiode, the limiting stage and the front-end loads |
 | `measure/` | the measurement code that the decks' post scripts run, see `measure/README.md` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design failure notes, plots |
 
 ## Ports of tia_top
