@@ -16,7 +16,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks test bench signoff check offset200 crossings contributions plots clean
+.PHONY: all setup decks test bench signoff check offset200 crossings contributions wells plots clean
 
 all: decks
 
@@ -69,6 +69,10 @@ crossings: setup decks
 # Rank the noise contributions at fast_hot and tt, recorded in doc/noise_contributions.md
 contributions: setup decks
 	signoff sim bench/outside_ci.toml contributions --corner fast_hot,tt -j 2 --out build/contributions | tee build/contributions.log
+
+# Run ac, step and loop at fast_hot with the inner well junctions, and print every junction, recorded in doc/well_junctions.md
+wells: setup decks
+	signoff sim bench/outside_ci_wells.toml ac step loop wellcap --corner fast_hot -j 3 --out build/wells | tee build/wells.log
 
 # Draw the datasheet curves from the last sign-off run
 plots: setup

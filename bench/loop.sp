@@ -17,6 +17,10 @@ iprober 0 tpr_b dc 0 ac {ir}
 xbias iref vref vbn vbp vbnc vbpc vdd 0 bias
 xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF, as in tia_top
 xwxr xr 0 cparasitic c=20f $ as in tia_top
+xwellin in 0 ddnwpsub w=10.9u l=6.24u $ well junctions as in tia_top, W on the _a side
+xwellxr xr 0 ddnwpsub w=10.9u l=6.24u
+xwelloutn tp_a 0 ddnwpsub w=20.26u l=6.24u
+xwelloutp tpr_a 0 ddnwpsub w=20.26u l=6.24u
 ibias vdd iref 50u
 
 * supplies

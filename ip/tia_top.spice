@@ -10,4 +10,13 @@ xbias iref vref vbn vbp vbnc vbpc vdd vss bias
 xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF at typical, as the bench photodiode
 xwxr xr vss cparasitic c=20f $ route from the dummy to the core
 
+* well junctions at the ports
+* Neither the PSP model nor the extraction holds the junction of a pmos well tied to a signal, so it is
+* added here. Each size is the NWell that the pmosHV PCell draws for that device alone, until the drawn
+* wells replace it.
+xwellin in vss ddnwpsub w=10.9u l=6.24u $ PCell well of the main xp2, 17 fF at X
+xwellxr xr vss ddnwpsub w=10.9u l=6.24u $ PCell well of the replica xp2
+xwelloutn outn vss ddnwpsub w=20.26u l=6.24u $ PCell well of the main xbp2, 25 fF at W
+xwelloutp outp vss ddnwpsub w=20.26u l=6.24u $ PCell well of the replica xbp2
+
 .ends tia_top
