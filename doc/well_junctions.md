@@ -1,0 +1,45 @@
+# Well junctions
+
+Four pmos devices of each OFCC sit in a well of their own that is tied to a signal, so that they have no body effect. The junction between such an NWell and the substrate loads that signal. Neither the PSP model of the schematic nor Magic's IHP extraction contains it, so it is added as the kit's ddnwpsub diode (NWell to substrate) wherever the benches can see it.
+
+| Device | Well tied to | Where the junction is added |
+|---|---|---|
+| xp2, X output pmos | X (`in`, and `xr` in the replica) | `ip/tia_top.spice`, every bench, and `bench/loop.sp` |
+| xbp2, W output pmos | W (`outn`, `outp`) | `ip/tia_top.spice`, every bench, and `bench/loop.sp` |
+| xp1, pmos follower of the X stage | np | the outside-CI run below only |
+| xbp1, pmos follower of the W buffer | bp | the outside-CI run below only |
+
+The junctions at the ports are placed in tia_top, outside the drawn core, so they stay in place when the core is extracted. The sign-off refuses a ddnwpsub inside a listed cell, so the inner nodes np and bp cannot carry theirs in tia_core. They are reached only by the decks of `make wells`, which add them at the top level by their flattened names (for example `xdut.xcore.xmain.np`).
+
+## Sizes
+
+Until the core is drawn, each junction has the size of the NWell that the pmosHV PCell draws for that device alone, with the device's w, l and ng. `bench/pcell_wells.py` draws each device with the kit's PCell library and prints its NWell box. Run it with the Python that holds the klayout module (`$PYTHON_EXE bench/pcell_wells.py`). The drawn wells of the core will replace these sizes. A ddnwpsub with w and l takes the area w l and the perimeter 2 (w + l).
+
+| Junction | Device | NWell (um) | Area (um2) | Perimeter (um) | tt: voltage, capacitance | fast_hot: voltage, capacitance |
+|---|---|---|---|---|---|---|
+| X | xp2 (60 um, 12 fingers) | 10.90 x 6.24 | 68.0 | 34.3 | 1.65 V, 17.3 fF | 1.80 V, 16.9 fF |
+| W | xbp2 (120 um, 24 fingers) | 20.26 x 6.24 | 126.4 | 53.0 | 1.65 V, 25.5 fF | 1.80 V, 24.9 fF |
+| np | xp1 (20 um, 5 fingers) | 5.44 x 5.24 | 28.5 | 21.4 | 2.66 V, 10.4 fF | 2.76 V, 10.3 fF |
+| bp | xbp1 (40 um, 10 fingers) | 9.34 x 5.24 | 48.9 | 29.2 | 2.64 V, 13.3 fF | 2.74 V, 13.2 fF |
+
+Each half carries one junction of each kind, and the main and the replica give the same figures. The capacitances are those of the kit's model at the operating point of the 5 kOhm setting, from the wellcap bench of `make wells` on the schematic of commit 76ce42e (fast_hot), and from the same bench run at tt on that circuit. At slow_cold and slow_hot the X junction is 16.7 and 17.8 fF.
+
+## The run with the inner junctions
+
+`make wells` runs the ac, step and loop benches at fast_hot with all eight junctions, through `bench/outside_ci_wells.toml`, which holds them to the locked limits on the schematic. Its decks include the ac, step and loop decks of CI and add the four inner junctions.
+
+To check that an element at the top level really connects to an inner node by its flattened name, the generated decks of this run were also simulated with the four inner diodes moved into the ofcc subcircuit instead. Bandwidth, overshoot and phase margin agreed to every printed digit.
+
+The table compares the design without any junction (the benches on commit 6d94130), with the port junctions of tia_top alone (commit 76ce42e, as CI runs it), and with the inner junctions added (`make wells`, commit 76ce42e), all at fast_hot on the schematic.
+
+| Figure at fast_hot | No junction | Ports | Ports and inner nodes | Limit |
+|---|---|---|---|---|
+| overshoot, 2 kOhm (%) | 7.05 | 7.70 | 8.30 | at most 10 |
+| overshoot, 5 kOhm (%) | 7.36 | 8.12 | 8.89 | at most 10 |
+| worst phase margin (deg) | 61.2 | 60.5 | 59.9 | at least 45 |
+| bandwidth, 2 kOhm (MHz) | 235.1 | 235.8 | 235.9 | at least 120 |
+| bandwidth, 5 kOhm (MHz) | 246.0 | 246.6 | 246.7 | at least 120 |
+
+Every row keeps its margin. The overshoot at 5 kOhm rises by 1.5 points, of which the X junction accounts for about 0.45 at the rate of 0.026 points per fF, and 1.1 points remain to the limit for the wiring of the drawn core. The bandwidth is lowest at slow_hot, so the same configuration was also run at the other corners. With all eight junctions, slow_hot gives 134.1 and 141.7 MHz and the 5 kOhm overshoot stays under 1.7 % at tt, slow_cold and slow_hot.
+
+The inner junctions are covered by this run alone, and the sign-off lists them as an open item until the drawn wells are extracted with their junctions.
