@@ -148,3 +148,83 @@ The review found sound: the rppd capacitance of R_zf (1.08 fF, under 0.4 % on th
 against the crossover (a ratio of 5.2 to 5.6 over the corners), the step tail (the zero is cancelled by a
 closed-loop pole, 1 % settling within 8 ns), slewing of Z (at most 16 uA against 50 uA of class-AB
 current), a second crossover above the zero (none), and the supply rejection of a 5 % R_zf mismatch.
+
+Review of the first circuit
+---------------------------
+
+Before the core was drawn, the first circuit and the plan for drawing it were reviewed by a reviewer who
+had the specification, the architecture, the tool notes, the netlists and the schematic's worst figures at
+the four corners. The table keeps each repair made to the circuit and its benches at that step. Figures of
+a failing case come from the CI run of commit 0271f09 or from a hand calculation, as the row says. Those of
+a fix come from the runs it names, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Repair
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The loop bench built the four loops from ofcc and tia_fb, not from tia_core, so the stability row
+       could never be judged on the drawn core.
+     - blocks stability, extracted
+     - tia_core has separate ports for each W and the head of its feedback string, strapped in tia_top,
+       and the loop bench breaks the four loops at those port pairs.
+     - loop bench at every corner
+   * - R2
+     - The op bench probes every device by its schematic name, and extraction numbers the devices anew,
+       so the headroom run is void once the layout key moves the benches of ``tia.toml`` onto the
+       extracted core.
+     - blocks headroom
+     - The op bench and the headroom row moved into ``signoff/tia_headroom.toml``, which keeps tia_core
+       and bias on the schematic. ``make signoff`` runs every configuration in ``signoff/``, and
+       ``make crossings`` runs op through a configuration of its own beside ac, step and loop.
+     - ``signoff run signoff/tia_headroom.toml`` in CI; ``make crossings`` (doc/crossings.md)
+   * - R3
+     - Noise of 92.5 nA at fast_hot against the architecture's budget of 80 nA, with 38 % of the power in
+       the undegenerated pmos mirrors. By hand, 80 nA needs that share cut about three times, a drop of
+       0.4 to 0.75 V out of the X window.
+     - risks noise
+     - The pmos mirror has 1.9 kOhm rppd source degeneration at the least length (0.4 um), bounded by the
+       phase margin at fast_hot and by xn2's headroom at slow_hot. Noise is 89.3 nA at fast_hot with
+       61.2 deg of margin there (60.9 deg before), on commit 6d94130, and the headroom row keeps at least
+       115 mV at every corner and crossing (``make crossings``, commit aaa39ea). The aim of 85 nA was not
+       reached, and a lower figure needs a change of the X stage's current or of the mirror topology.
+     - noise bench at every corner; ``make contributions`` (doc/noise_contributions.md); headroom row
+       at every corner and crossing
+   * - R4
+     - The offset and power benches ramp the supply from 0 V, but ngspice first solved an operating
+       point with vdd at 0 V, which in 19 of 84 runs converged only through its transient fallback and
+       can leave a node unsettled.
+     - risks offset, power
+     - Both transients start with ``uic``, from 0 V as the ramp means. Every offset sample moved by under
+       1 uV and the power by under 0.1 % (worst offset 23.2 mV, power at tt 4.53 mW, commit 67b2161), and
+       no fallback note remains in the logs.
+     - offset bench with 20 samples and power bench, at every corner
+   * - R5
+     - The pmos wells tied to a signal (xp2 at X, xbp2 at W, xp1 at np, xbp1 at bp) have a junction to
+       the substrate that neither the PSP model nor Magic's extraction contains. The PCell well of xp2
+       alone is about 17 fF, and the 5 kOhm overshoot at fast_hot rises about 0.026 points per fF at X.
+     - risks overshoot_5k
+     - ddnwpsub junctions sized from the PCell wells are placed at in, xr, outn and outp in tia_top and
+       in the loop bench. The inner ones are added in an outside-CI run, in which the 5 kOhm overshoot
+       at fast_hot is 8.9 % and the phase margin 59.9 deg (``make wells``, commit 76ce42e). A 'tool:'
+       row stands in ``signoff/pending``.
+     - every bench through tia_top; ``make wells`` (doc/well_junctions.md); the drawn wells once
+       extracted
+   * - R6
+     - The kit's LU.b, as the sign-off's DRC runs it, passes an N+ area that merely touches the ties
+       grown by 20 um, so a W output nmos whose far end lies 22.7 um from the only tie passes.
+     - blocks the specification's own rule script
+     - An LU.b check of the project's own, ``layout/latchup.py`` (N+ outside NWell, less the ties grown
+       by 20 um, must be empty), run by CI, with a 'tool:' row in ``signoff/pending``.
+     - its tests on small drawn cases in ``tests/test_latchup.py``, and its run in CI
+   * - R7
+     - The side of the Cc plate from the square-root formula, 12.5959 um, is off the 5 nm grid, and the
+       cmim PCell draws it there, so DRC fails.
+     - blocks DRC
+     - Every PCell size in the netlists is a literal on the 5 nm grid (Cc plate 12.595 um).
+     - DRC of the drawn core

@@ -33,3 +33,18 @@ Each entry is a failure that was met while designing, with its cause and the fix
 | xnmi left 106 mV of V_DS margin at fast_hot | The cascode line set a fixed mirror V_DS while I_q and V_DS,sat peak there. | A weaker cascode diode whose V_GS rises with the overdrive, and a shorter rppd. |
 | xpci left 65 mV of V_DS margin at ff MOS, wcs passives, -40 C, 3.6 V (a crossing) | The pmos cascode line set the mirror V_SD with an rppd drop, which is largest with wcs resistors, while fast, cold pmos have the least V_SG to give it back. | The cascode diode runs at four times the cascode's current density and the rppd is shorter (30 um), so the drop follows the pmos overdrive. The crossing now keeps 116 mV. |
 | xnci left 99.6 mV of V_DS margin at slow_cold | The nmos cascode's drop was set for the fast corner. | The same cascode line change, 159 mV at slow_cold. |
+
+## Degeneration of the pmos mirror and the well junctions
+
+These were met while the pmos mirror was degenerated and the well junctions were added. The figures are from uncommitted runs while designing, on the schematic at the corner named, except where an entry names a commit.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 11.7 % overshoot and 57.6 deg at fast_hot, 5 kOhm, with 20 um of 3 um wide rppd in the sources of the 8 um, 0.6 um mirror | The degenerated mirror presents a higher resistance at dp, so the pole of its gate capacitance fell toward the crossover. | Mirror at the least length, 0.4 um, and the resistor only as long as the margin at fast_hot allows (22 um at 9 um of width). |
+| xn2 left 54 mV of V_DS margin at slow_hot with 10 um of source rppd on the 8 um, 0.6 um mirror | The resistor drop lowers dp while X stays at the window centre. | A wider, shorter mirror whose lower V_SG gives part of the drop back. |
+| The pmos mirror cascode xpci left 43 to 76 mV at ff MOS, wcs passives, -40 C, 3.6 V with the mirror widened | A wider mirror has a lower V_SG, so the drop of the cascode line no longer matched it. | The cascode line's rppd (rcp) retuned to 32.5 um, so xpmi and xpci share the margin. |
+| THD of -39.2 dBc at slow_hot (stretch row) with vref lowered by 1.5 um of its divider to give xn2 room | X moved toward the xp2 side of the window, which limits the large-signal swing. | vref kept where it was, and the mirror made 9 um wide instead. |
+| Noise of 89.3 nA at fast_hot against the aim of 85 nA (commit 6d94130) | The degeneration is bounded by the phase margin at fast_hot and by xn2's headroom at slow_hot, and a degenerated mirror's noise falls only with its source drop. | None within the X window. A lower figure needs a change of the X stage's current or of the mirror topology. |
+| 19 of 84 offset and power runs reached their start only through ngspice's transient operating point, after gmin and source stepping failed | The benches ramp vdd from 0 V, but ngspice first solved an operating point with vdd at 0 V, where most nodes float. | Both transients start with uic. |
+| The sign-off refused a ddnwpsub inside ofcc ("the schematic of tia_core has no .subckt ddnwpsub") | A listed cell's schematic may use only the devices that the sign-off supplies, and the kit's diode subcircuit is not one of them. | Port junctions in tia_top and the loop bench, inner ones at the top level of the outside-CI decks by their flattened names. |
+| A generated run deck, simulated with ngspice by hand, stopped at "Unable to find definition of model xrzcm:res_rppd" | The sign-off loads the kit's OSDI models through a start-up file of its own, which ngspice finds through SPICE_USERINIT_DIR. | Set SPICE_USERINIT_DIR to the run's spice folder under build/ and PDK to ihp-sg13g2 before a hand run. |
