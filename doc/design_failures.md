@@ -46,5 +46,5 @@ These were met while the pmos mirror was degenerated and the well junctions were
 | THD of -39.2 dBc at slow_hot (stretch row) with vref lowered by 1.5 um of its divider to give xn2 room | X moved toward the xp2 side of the window, which limits the large-signal swing. | vref kept where it was, and the mirror made 9 um wide instead. |
 | Noise of 89.3 nA at fast_hot against the aim of 85 nA (commit 6d94130) | The degeneration is bounded by the phase margin at fast_hot and by xn2's headroom at slow_hot, and a degenerated mirror's noise falls only with its source drop. | None within the X window. A lower figure needs a change of the X stage's current or of the mirror topology. |
 | 19 of 84 offset and power runs reached their start only through ngspice's transient operating point, after gmin and source stepping failed | The benches ramp vdd from 0 V, but ngspice first solved an operating point with vdd at 0 V, where most nodes float. | Both transients start with uic. |
-| The sign-off refused a ddnwpsub inside ofcc ("the schematic of tia_core has no .subckt ddnwpsub") | A listed cell's schematic may use only the devices that the sign-off supplies, and the kit's diode subcircuit is not one of them. | Port junctions in tia_top and the loop bench, inner ones at the top level of the outside-CI decks by their flattened names. |
+| The sign-off refused a ddnwpsub inside ofcc ("the schematic of tia_core has no .subckt ddnwpsub") | The sign-off takes as leaf devices of a listed cell's schematic only the kit devices on its own list (MOS, resistors, capacitors and some diodes), and ddnwpsub is not on it. | Port junctions in tia_top and the loop bench, inner ones at the top level of the outside-CI decks by their flattened names. |
 | A generated run deck, simulated with ngspice by hand, stopped at "Unable to find definition of model xrzcm:res_rppd" | The sign-off loads the kit's OSDI models through a start-up file of its own, which ngspice finds through SPICE_USERINIT_DIR. | Set SPICE_USERINIT_DIR to the run's spice folder under build/ and PDK to ihp-sg13g2 before a hand run. |
