@@ -70,9 +70,9 @@ crossings: setup decks
 contributions: setup decks
 	signoff sim bench/outside_ci.toml contributions --corner fast_hot,tt -j 2 --out build/contributions | tee build/contributions.log
 
-# Run ac, step and loop at fast_hot with the inner well junctions, and print every junction, recorded in doc/well_junctions.md
+# Run ac, step and loop with the inner well junctions where the loops are least damped, recorded in doc/well_junctions.md
 wells: setup decks
-	signoff sim bench/outside_ci_wells.toml ac step loop wellcap --corner fast_hot -j 3 --out build/wells | tee build/wells.log
+	signoff sim bench/outside_ci_wells.toml ac step loop wellcap --corner fast_hot,ss_bcs_hot -j 3 --out build/wells | tee build/wells.log
 
 # Draw the datasheet curves from the last sign-off run
 plots: setup

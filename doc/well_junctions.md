@@ -26,7 +26,7 @@ Each half carries one junction of each kind, and the main and the replica give t
 
 ## The run with the inner junctions
 
-`make wells` runs the ac, step and loop benches at fast_hot with all eight junctions, through `bench/outside_ci_wells.toml`, which holds them to the locked limits on the schematic. Its decks include the ac, step and loop decks of CI and add the four inner junctions.
+`make wells` runs the ac, step and loop benches with all eight junctions at fast_hot and at the crossing ss_bcs_hot, where the loops are least damped, through `bench/outside_ci_wells.toml`, which holds them to the locked limits on the schematic. Its decks include the ac, step and loop decks of CI and add the four inner junctions.
 
 To check that an element at the top level really connects to an inner node by its flattened name, the generated decks of this run were also simulated with the four inner diodes moved into the ofcc subcircuit instead. Bandwidth, overshoot and phase margin agreed to every printed digit.
 
@@ -41,5 +41,16 @@ The table compares the design without any junction (the benches on commit 6d9413
 | bandwidth, 5 kOhm (MHz) | 246.0 | 246.6 | 246.7 | at least 120 |
 
 Every row keeps its margin. The overshoot at 5 kOhm rises by 1.5 points, of which the X junction accounts for about 0.45 at the rate of 0.026 points per fF, and 1.1 points remain to the limit for the wiring of the drawn core. The bandwidth is lowest at slow_hot, so the same configuration was also run at the other corners. With all eight junctions, slow_hot gives 134.1 and 141.7 MHz and the 5 kOhm overshoot stays under 1.7 % at tt, slow_cold and slow_hot.
+
+The crossing ss_bcs_hot (ss MOS, bcs passives, 3.0 V, 85 C) is the least damped case of the crossings run, and there the junctions take nearly all of the margin. The figures below come from `make wells` and `make crossings` on commit aab4b97, and from the crossings run of commit aaa39ea for the design without junctions.
+
+| Figure at ss_bcs_hot | No junction | Ports | Ports and inner nodes | Limit |
+|---|---|---|---|---|
+| overshoot, 2 kOhm (%) | 6.47 | 7.13 | 7.68 | at most 10 |
+| overshoot, 5 kOhm (%) | 8.37 | 9.19 | 9.90 | at most 10 |
+| settling, 5 kOhm (ns) | 5.44 | 5.49 | 7.11 | at most 15 |
+| worst phase margin (deg) | 60.1 | 59.5 | 58.9 | at least 45 |
+
+Every row is met there too, but with 0.1 point of overshoot left. The wiring of the drawn core adds capacitance at X, so the drawn wells and the extracted core must be checked at this crossing, and the compensation must be set again there if the row is missed.
 
 The inner junctions are covered by this run alone, and the sign-off lists them as an open item until the drawn wells are extracted with their junctions.
