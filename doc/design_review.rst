@@ -211,8 +211,8 @@ a fix come from the runs it names, on the schematic.
      - risks overshoot_5k
      - ddnwpsub junctions sized from the PCell wells are placed at in, xr, outn and outp in tia_top and
        in the loop bench. The inner ones are added in an outside-CI run, in which the 5 kOhm overshoot
-       at fast_hot is 8.9 % and the phase margin 59.9 deg (``make wells``, commit 76ce42e). A 'tool:'
-       row stands in ``signoff/pending``.
+       is 8.9 % at fast_hot and 9.9 % at the crossing ss_bcs_hot, with 59.9 and 58.9 deg of phase margin
+       (``make wells``, commit 31c7ce9). A 'tool:' row stands in ``signoff/pending``.
      - every bench through tia_top; ``make wells`` (doc/well_junctions.md); the drawn wells once
        extracted
    * - R6

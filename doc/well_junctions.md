@@ -42,7 +42,7 @@ The table compares the design without any junction (the benches on commit 6d9413
 
 Every row keeps its margin. The overshoot at 5 kOhm rises by 1.5 points, of which the X junction accounts for about 0.45 at the rate of 0.026 points per fF, and 1.1 points remain to the limit for the wiring of the drawn core. The bandwidth is lowest at slow_hot, so the same configuration was also run at the other corners. With all eight junctions, slow_hot gives 134.1 and 141.7 MHz and the 5 kOhm overshoot stays under 1.7 % at tt, slow_cold and slow_hot.
 
-The crossing ss_bcs_hot (ss MOS, bcs passives, 3.0 V, 85 C) is the least damped case of the crossings run, and there the junctions take nearly all of the margin. The figures below come from `make wells` and `make crossings` on commit aab4b97, and from the crossings run of commit aaa39ea for the design without junctions.
+The crossing ss_bcs_hot (ss MOS, bcs passives, 3.0 V, 85 C) is the least damped case of the crossings run, and there the junctions take nearly all of the margin. The figures below come from `make wells` on commit 31c7ce9 and `make crossings` on commit aab4b97 (the same circuit), and from the crossings run of commit aaa39ea for the design without junctions.
 
 | Figure at ss_bcs_hot | No junction | Ports | Ports and inner nodes | Limit |
 |---|---|---|---|---|
