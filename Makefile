@@ -5,12 +5,18 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
+# Let a failed signoff show through the tee of its log
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG := signoff/tia.toml
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CROSSINGS := tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold
 BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions plots clean
+.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells plots latchup layout-png clean
 
 all: decks layout
 
@@ -45,9 +51,14 @@ test: setup
 bench: setup decks layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1
 
-# Run the whole sign-off
+# Run the whole sign-off of every configuration, one after another
 signoff: setup decks layout
-	signoff run $(CONFIG) -j $(JOBS)
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	exit $$status
 
 # Run the tests, then the sign-off
 check: test signoff
@@ -58,15 +69,30 @@ offset200: setup decks layout
 
 # Run the short benches at the crossings, recorded in doc/crossings.md
 crossings: setup decks layout
-	signoff sim bench/outside_ci.toml op ac step loop --corner tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j $(JOBS) --out build/crossings | tee build/crossings.log
+	signoff sim bench/outside_ci.toml ac step loop --corner $(CROSSINGS) -j $(JOBS) --out build/crossings | tee build/crossings.log
+	signoff sim bench/outside_ci_headroom.toml op --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_headroom | tee -a build/crossings.log
 
 # Rank the noise contributions at fast_hot and tt, recorded in doc/noise_contributions.md
 contributions: setup decks layout
 	signoff sim bench/outside_ci.toml contributions --corner fast_hot,tt -j 2 --out build/contributions | tee build/contributions.log
 
+# Run ac, step and loop with the inner well junctions where the loops are least damped, recorded in doc/well_junctions.md
+wells: setup decks
+	signoff sim bench/outside_ci_wells.toml ac step loop wellcap --corner fast_hot,ss_bcs_hot -j 3 --out build/wells | tee build/wells.log
+
 # Draw the datasheet curves from the last sign-off run
 plots: setup
 	$(PYTHON) doc/plots.py build/signoff/tia/spec --output doc
+
+# Check LU.b on the drawn core with the project's own script
+latchup: setup build/layout/tia_core.gds
+	$(PYTHON) layout/latchup.py build/layout/tia_core.gds
+
+# Draw the core's layout picture
+layout-png: doc/layout.png
+
+doc/layout.png: doc/layout_plot.py build/layout/tia_core.gds | setup
+	$(PYTHON) doc/layout_plot.py build/layout/tia_core.gds --output $@
 
 clean:
 	rm -rf build

@@ -17,6 +17,12 @@ iprober 0 tpr_b dc 0 ac {ir}
 xbias iref vref vbn vbp vbnc vbpc vdd 0 bias
 xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF, as in tia_top
 xwxr xr 0 cparasitic c=20f $ as in tia_top
+xwellin1 in 0 ddnwpsub w=7.52u l=6.24u $ well junctions as in tia_top, W on the _a side
+xwellin2 in 0 ddnwpsub w=7.52u l=6.24u
+xwellxr1 xr 0 ddnwpsub w=7.52u l=6.24u
+xwellxr2 xr 0 ddnwpsub w=7.52u l=6.24u
+xwelloutn tp_a 0 ddnwpsub w=23.54u l=6.24u
+xwelloutp tpr_a 0 ddnwpsub w=23.54u l=6.24u
 ibias vdd iref 50u
 
 * supplies

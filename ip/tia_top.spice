@@ -10,14 +10,14 @@ xbias iref vref vbn vbp vbnc vbpc vdd vss bias
 xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF at typical, as the bench photodiode
 xwxr xr vss cparasitic c=20f $ route from the dummy to the core
 
-* n-well junctions of the pmos whose wells are tied to X or W
-* The extraction has no well capacitance, so the wells that layout/tia_core.py prints are added here.
-* The follower wells (np, bp) lie inside tia_core and are left out.
-xwellin1 in vss ddnwpsub w=7.52u l=6.24u $ X output pmos, main, one of its two wells
-xwellin2 in vss ddnwpsub w=7.52u l=6.24u $ the other well
-xwellxr1 xr vss ddnwpsub w=7.52u l=6.24u $ X output pmos, replica
-xwellxr2 xr vss ddnwpsub w=7.52u l=6.24u $ the other well
-xwelloutn outn vss ddnwpsub w=23.54u l=6.24u $ W output pmos, main
-xwelloutp outp vss ddnwpsub w=23.54u l=6.24u $ W output pmos, replica
+* well junctions at the ports
+* Neither the PSP model nor the extraction holds the junction of a pmos well tied to a signal, so it is
+* added here. Each size is a well that layout/tia_core.py draws and prints; each xp2 is split over two.
+xwellin1 in vss ddnwpsub w=7.52u l=6.24u $ drawn well of the main xp2, one of two, 14 fF at 1.65 V
+xwellin2 in vss ddnwpsub w=7.52u l=6.24u $ the other one
+xwellxr1 xr vss ddnwpsub w=7.52u l=6.24u $ drawn well of the replica xp2, one of two
+xwellxr2 xr vss ddnwpsub w=7.52u l=6.24u $ the other one
+xwelloutn outn vss ddnwpsub w=23.54u l=6.24u $ drawn well of the main xbp2, 28 fF at 1.65 V
+xwelloutp outp vss ddnwpsub w=23.54u l=6.24u $ drawn well of the replica xbp2
 
 .ends tia_top
