@@ -41,7 +41,7 @@ def label(net, metal, x, y):
     top.shapes(layout.layer(number, 25)).insert(pya.Text(net, pya.Trans(pya.Point(nm(x), nm(y)))))
 
 
-# PCells and their drawn sizes
+# Load PCells and check their drawn sizes
 
 def shapes(cell, name):
     boxes = [shape.dbbox() for shape in cell.each_shape(layout.layer(*LAYERS[name]))]
@@ -172,7 +172,7 @@ def tap(kind, x, y, w, l, net, channel):
     return (x, y, x + w, y + l)
 
 
-# Straps
+# Strap by tracks and risers
 
 def narrow(net):
     """X, Z and the mirror gates are drawn at the least width, which cuts their capacitance."""
@@ -267,14 +267,10 @@ def well(net, *boxes):
     wells.setdefault(net, []).append((x0, y0, x1, y1))
 
 
-def box_of(*devices):
-    return (min(d.x for d in devices), min(d.y for d in devices),
-            max(d.x + d.width for d in devices), max(d.top() for d in devices))
+# Draw the input devices of both halves in common centroid
+print("tia_core: drawing the centre")
 
-
-# Centre: the input devices of both halves in common centroid
-
-# nmos followers and X outputs, finger by finger (main m, replica r)
+# Interleave the nmos followers and X outputs finger by finger (main m, replica r)
 order = ["dummy", "n1m", "n1r", "n2m", "n2r", "n2r", "n2m", "n2m", "n2r",
          "n2r", "n2m", "n2m", "n2r", "n2r", "n2m", "n1r", "n1m", "dummy"]
 nets = {"dummy": ("vss", "vss", "vss"), "n1m": ("vdd", "vref", "nn_m"), "n1r": ("vdd", "vref", "nn_r"),
@@ -289,7 +285,7 @@ for i, name in enumerate(order):
 for x in (left - 1.5, -left + 0.5):
     tap("ptap1", x, 0.0, 1, 4, "vss", below)
 
-# pmos followers (well np) and X outputs (well X) in a cross-coupled quad of wells, drains to the middle
+# Place the pmos followers (well np) and X outputs (well X) in cross-coupled quads of wells
 y_q2, y_q1 = 9.5, 23.5
 q2_gates = channel(7.3, ["vref", "nn_m", "nn_r"])
 q2_middle = channel(15.1, ["dn_m", "dn_r", "vss", "in", "np_m", "xr", "np_r"])
@@ -316,7 +312,7 @@ for y, halves in rows.items():
         well(body, device.box(), tap_box)
         x += width + 1.3 + 0.62 + gap
 
-# X-stage pmos sources of both halves in one well above the quads
+# Place the X-stage pmos sources above the quads
 y_xsp = 33.1
 xsp_below = channel(31.3, ["vdd", "np_m", "np_r"])
 xsp_gates = channel(38.1, ["vbp"])
@@ -327,7 +323,7 @@ for device in xsp:
 well("vdd", *[device.box() for device in xsp],
      *[tap("ntap1", x, y_xsp, 1, 4, "vdd", xsp_below) for x in (-13.3, 12.3)])
 
-# Switch gates and the channels of the resistor array, both halves
+# Lay the tracks of the switch gates and the resistor array
 y_switch = -17.2
 switch_gates = channel(-11.2, ["vss", "sel2k", "sel5k"])
 y_array = -30.9
@@ -336,7 +332,7 @@ array_top = channel(-24.4, ["j2k_m", "j5k_m", "j2k_r", "j5k_r", "fbn", "fbp",
 array_bottom = channel(-34.3, ["vss", "j2k_m", "j5k_m", "j2k_r", "j5k_r"])
 
 
-# Supply rails and bias buses on Metal4
+# Run the supply rails and bias buses on Metal4
 def bus(net, y, width=0.3):
     return Track(net, y, width, "Metal4")
 
@@ -344,7 +340,7 @@ def bus(net, y, width=0.3):
 rails = {"vss": bus("vss", -36.6, 1.0), "vdd": bus("vdd", 40.0, 1.0)}
 buses = {net: bus(net, 41.4 + 0.6 * i) for i, net in enumerate(["vbp", "vbn", "vbnc", "vbpc", "ccen"])}
 
-# Centre straps shared by both halves
+# Strap the nets shared by both halves
 riser(-13.0, above["vref"], q2_gates["vref"], q1_gates["vref"])
 riser(13.0, rails["vss"], below["vss"], q2_middle["vss"], q1_middle["vss"])
 riser(13.6, below["vdd"], xsp_below["vdd"], rails["vdd"])
@@ -353,7 +349,7 @@ ports = [q2_gates["vref"], switch_gates["sel2k"], switch_gates["sel5k"], array_t
          *rails.values(), *buses.values()]
 
 
-# One OFCC with its feedback network; the replica is drawn at u = x, the main half mirrored
+# Draw one OFCC with its feedback network; the replica lies at x = u, the main half mirrored
 
 C_ZF_SIDE, R_ZF_LENGTH = 10.65, 6.32
 GLOBAL = {"vdd", "vss", "vref", "vbn", "vbp", "vbnc", "vbpc", "sel2k", "sel5k", "ccen"}
@@ -393,11 +389,11 @@ def half(side, h):
         """The heads of a lying resistor, inner one first."""
         return sorted(resistor.heads, key=lambda head: abs(head.center().x))
 
-    # X-stage nmos current source, beside the input row
+    # Place the X-stage nmos source beside the input row
     bias_n = chan(5.5, ["vbn"])
     mos("nmosHV", 14.2, -1.0, 10, 1, 2, "nn", "vbn", "vss").wire(below, bias_n, up=False)
 
-    # pmos Z mirror: legs below, cascodes above, in one well
+    # Draw the pmos Z mirror, legs below and cascodes above
     # The mirror gates and the input cascode's drain share one track, so dp stays short.
     u_pmos, y_pmirror, y_pcascode = 20.5, -4.25, 3.2
     pbottom = chan(-8.45, ["vdd", "spi", "spo", "spc", "kpi", "kpo", "kpc"])
@@ -416,7 +412,7 @@ def half(side, h):
         riser(x(u), pbottom[n(net)], pmiddle[n(net)])
     riser(x(18.6), below[n("dp")], pmiddle[n("dp")])
 
-    # pmos source resistors below, their vdd ends in one column
+    # Add its source resistors below, with their vdd ends in one column
     degeneration = [res(42.0 - l, y, w, l, lying=True)
                     for y, w, l in [(-12.4, 3, 22), (-16.3, 3, 22), (-17.7, 0.5, 14.86)]]
     for resistor, net, u in zip(degeneration, ["spi", "spo", "spc"], [None, 20.4, None]):
@@ -425,11 +421,11 @@ def half(side, h):
     riser(ends(degeneration[0])[1].center().x, *[Spot(ends(r)[1].center().y) for r in degeneration],
           pbottom["vdd"], pmiddle["vdd"], rails["vdd"])
 
-    # Zero resistor between the two cascode rows
+    # Lay R_zf between the two cascode rows
     r_zf = res(31.5, 6.9, 1, R_ZF_LENGTH, lying=True)
     zf_head, z_head = ends(r_zf)
 
-    # nmos Z mirror: cascodes below, legs above, source resistors on top
+    # Draw the nmos Z mirror, cascodes below, legs and source resistors above
     u_nmos, y_ncascode, y_nmirror = 19.5, 9.4, 15.56
     ncgates = chan(8.4, ["vbnc"])
     nmiddle = chan(11.0, ["z", "zc", "knc", "kno", "kni", "vss", "dn"])
@@ -452,7 +448,7 @@ def half(side, h):
         riser(tail.center().x, Spot(tail.center().y), ntop["vss"])
     riser(x(17.3), q2_middle[n("dn")], nmiddle[n("dn")], q1_middle[n("dn")])
 
-    # Z capacitors over the mirrors: C_Zf with its zero resistor, and Cc
+    # Put C_Zf over the pmos mirror and Cc over the nmos mirror
     cap(x(25.0, C_ZF_SIDE), -4.5, C_ZF_SIDE)
     cap(x(24.0, 12.595), 10.4, 12.595)
     rect("TopMetal1", x(30.4), 5.0, x(32.04), 8.62)
@@ -463,7 +459,7 @@ def half(side, h):
     riser(z_head.center().x, pmiddle[n("z")], Spot(z_head.center().y), nmiddle[n("z")], Spot(16.0, "Metal3"))
     riser(x(40.2), pmiddle[n("zc")], nmiddle[n("zc")])
 
-    # W buffer, nmos row: Cc switch, follower, its sink and the output nmos
+    # Draw the W buffer's nmos row with the Cc switch
     y_buffer = 0.0
     buffer_below = chan(-5.0, ["vss", "vdd", "bn", "w", "ccplate"])
     buffer_gates = chan(7.0, ["z", "vbn", "bp", "ccen"])
@@ -475,7 +471,7 @@ def half(side, h):
     for u in (44.0, 68.6):
         tap("ptap1", x(u, 1), y_buffer, 1, 6, "vss", buffer_below)
 
-    # W buffer, pmos rows: follower (well bp), output pmos (well W) and the follower source
+    # Draw the W buffer's pmos rows in wells bp, W and vdd
     y_bp1, y_bp2, y_sbp = 11.6, 18.7, 26.8
     follower_gates = chan(10.5, ["z"])
     between = chan(16.3, ["bp", "vss", "w"])
@@ -495,27 +491,27 @@ def half(side, h):
     well("vdd", *[device.box() for device in xsbp],
          *[tap("ntap1", x(u, 1), y_sbp + 1, 1, 3, "vdd", source_above) for u in (47.5, 72.2)])
 
-    # Feedback switches
+    # Place the feedback switches below the input row
     for device in (mos("nmosHV", 1.0, y_switch, 10, 0.45, 2, "end5k", "sel5k", "x"),
                    mos("nmosHV", 3.5, y_switch, 25, 0.45, 5, "end2k", "sel2k", "x")):
         device.wire(array_top, switch_gates, up=False)
     tap("ptap1", x(8.5, 1), y_switch, 1, 5, "vss", switch_gates)
 
-    # Centre nets of this half
+    # Strap this half's nets in the centre
     riser(x(2.6), array_top[n("x")], below[n("x")], q2_middle[n("x")], q1_middle[n("x")])
     riser(x(11.0), above[n("np")], q2_middle[n("np")], q1_middle[n("np")], xsp_below[n("np")])
     riser(x(12.0), below[n("nn")], q2_gates[n("nn")], q1_gates[n("nn")])
     riser(x(9.0), switch_gates["vss"], below["vss"])
     riser(x(14.9), bias_n["vbn"], buses["vbn"])
 
-    # Supplies
+    # Strap the supplies
     rect("Metal4", x(35.8), -4.95, x(41.2), -4.65)
     via("Metal4", x(35.8), -4.8)
     riser(x(41.2), rails["vss"], Spot(-4.8, "Metal4"), nmiddle["vss"], ntop["vss"])
     riser(x(74.2), rails["vss"], buffer_below["vss"], between["vss"])
     riser(x(73.5), buffer_below["vdd"], source_above["vdd"], rails["vdd"])
 
-    # Bias lines and the Cc switch
+    # Strap the bias lines and the Cc plate
     riser(x(43.0), ncgates["vbnc"], buses["vbnc"])
     riser(x(43.6), pcgates["vbpc"], buses["vbpc"])
     riser(x(44.2), buffer_gates["vbn"], buses["vbn"])
@@ -525,7 +521,7 @@ def half(side, h):
     via("Metal4", x(36.9), 10.1)
     riser(x(45.4), buffer_below[n("ccplate")], Spot(10.1, "Metal4"))
 
-    # W buffer nets
+    # Strap the W buffer
     riser(x(46.3), nmiddle[n("z")], buffer_gates[n("z")], follower_gates[n("z")])
     riser(x(47.0), buffer_gates[n("bp")], between[n("bp")], source_above[n("bp")])
     riser(x(57.5), buffer_below[n("bn")], output_gates[n("bn")])
@@ -533,10 +529,12 @@ def half(side, h):
     ports.extend([between[n("w")], pmiddle[n("zc")], below[n("x")]])
 
 
-half(-1, "m")
-half(1, "r")
+for side, h, name in ((-1, "m", "main"), (1, "r", "replica")):
+    print(f"tia_core: drawing the {name} half")
+    half(side, h)
 
-# Feedback strings of both halves in one interleaved array, a dummy at each end
+# Interleave the feedback strings of both halves in one array, a dummy at each end
+print("tia_core: drawing the feedback strings")
 left_half = ["5k_m", "5k_r", "2k_m", "5k_r", "5k_m", "2k_r", "5k_m", "5k_r", "5k_m", "2k_r", "5k_m", "5k_r", "2k_m", "5k_r"]
 order = ["dummy"] + left_half + left_half[::-1] + ["dummy"]
 pitch = 3.85
@@ -562,11 +560,11 @@ for string in ("2k_m", "5k_m", "2k_r", "5k_r"):
 for track in tracks:
     track.draw()
 
-# Port labels
+# Label the ports
 for track in ports:
     label(track.net, track.metal, min(track.xs), track.y)
 
-# Thick gate oxide over every MOS row
+# Cover every MOS row with thick gate oxide
 # Close gaps under 3 um and then drop slivers under 1 um, so TGO.e and TGO.f hold between rows.
 oxide = pya.Region()
 for x0, y0, x1, y1 in mos_boxes:
@@ -574,7 +572,7 @@ for x0, y0, x1, y1 in mos_boxes:
 oxide = oxide.merged().sized(nm(1.5)).sized(-nm(1.5)).sized(-nm(0.5)).sized(nm(0.5))
 top.shapes(layer["ThickGateOx"]).insert(oxide)
 
-# Wells tied to a signal, for the junction diodes that the extraction leaves out
+# Print the wells tied to a signal, for the junctions that the extraction leaves out
 nwell = pya.Region(top.begin_shapes_rec(layer["NWell"])).merged()
 for net in sorted(wells):
     if net == "vdd":
@@ -590,5 +588,6 @@ for net in sorted(wells):
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
+options.gds2_write_timestamps = False
 layout.write(OUTPUT, options)
 print(f"tia_core: wrote {OUTPUT}")
