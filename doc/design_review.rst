@@ -136,7 +136,9 @@ findings beside the transistor-level runs that answer them.
        zero, so overshoot could grow from 7.0 to 8.4 % (5 kOhm) at fast_hot.
      - risks overshoot rows
      - R_zf C_Zf is held constant when C_Zf is trimmed, and the margin is judged on the extracted core.
-     - step and loop benches on the extracted core, once it is drawn (pending)
+       On the drawn core C_Zf went from 10.5 to 10.65 um and R_zf from 6.5 to 6.32 um, which gives
+       8.48 % (2 kOhm) and 7.22 % (5 kOhm) at fast_hot and 132.4 MHz at slow_hot (commit e9da90e).
+     - step and loop benches on the extracted core at every corner
    * - Z5
      - Noise of 92.3 nA at fast_hot is over the architecture's 80 nA budget, and R_zf adds only 0.2 nA of it.
      - risks noise
@@ -213,8 +215,8 @@ a fix come from the runs it names, on the schematic.
        in the loop bench. The inner ones are added in an outside-CI run, in which the 5 kOhm overshoot
        is 8.9 % at fast_hot and 9.9 % at the crossing ss_bcs_hot, with 59.9 and 58.9 deg of phase margin
        (``make wells``, commit 31c7ce9). A 'tool:' row stands in ``signoff/pending``.
-     - every bench through tia_top; ``make wells`` (doc/well_junctions.md); the drawn wells once
-       extracted
+     - every bench through tia_top, with the junctions sized from the drawn wells since the core is
+       drawn; ``make wells`` (doc/well_junctions.md)
    * - R6
      - The kit's LU.b, as the sign-off's DRC runs it, passes an N+ area that merely touches the ties
        grown by 20 um, so a W output nmos whose far end lies 22.7 um from the only tie passes.
