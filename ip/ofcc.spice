@@ -41,8 +41,8 @@ xncc zc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter cascode
 * Z capacitor
 * The series resistor puts a zero near 550 MHz against the X pole, so the 5 kOhm loop keeps 60 deg at fast_hot.
 * Its rppd and cap_cmim follow the corners of R_F and C_Zf, so the zero stays near a fixed multiple of the crossover.
-xrzf z zf vss rppd w=1u l=6.32u b=0 $ 1.65 kOhm, scaled with C_Zf so the zero against the X pole stays put
-xczf zf vss cap_cmim w=10.65u l=10.65u $ 172 fF, raised from 10.5 um for overshoot_2k at fast_hot on the extracted core
+xrzf z zf vss rppd w=1u l=6.38u b=0 $ 1.67 kOhm, scaled with C_Zf so the zero against the X pole stays put
+xczf zf vss cap_cmim w=10.6u l=10.6u $ 170 fF, set between bw_5k at slow_hot and overshoot_5k at ss_bcs_hot on the extracted core
 
 * W buffer followers
 xsbp bp vbp vdd vdd sg13_hv_pmos w=64u l=1u ng=16 $ four pmos units, 100 uA

@@ -351,7 +351,8 @@ ports = [q2_gates["vref"], switch_gates["sel2k"], switch_gates["sel5k"], array_t
 
 # Draw one OFCC with its feedback network; the replica lies at x = u, the main half mirrored
 
-C_ZF_SIDE, R_ZF_LENGTH = 10.65, 6.32
+C_ZF_SIDE, R_ZF_LENGTH = 10.6, 6.38
+CC_SIDE, R_CC_LENGTH = 11.5, 4.8
 GLOBAL = {"vdd", "vss", "vref", "vbn", "vbp", "vbnc", "vbpc", "sel2k", "sel5k", "ccen"}
 PORTS = {"m": {"x": "in", "w": "outn", "zc": "zcm", "fb": "fbn"},
          "r": {"x": "xr", "w": "outp", "zc": "zcr", "fb": "fbp"}}
@@ -450,7 +451,7 @@ def half(side, h):
 
     # Put C_Zf over the pmos mirror and Cc over the nmos mirror
     cap(x(25.0, C_ZF_SIDE), -4.5, C_ZF_SIDE)
-    cap(x(24.0, 12.595), 10.4, 12.595)
+    cap(x(24.0, CC_SIDE), 10.4, CC_SIDE)
     rect("TopMetal1", x(30.4), 5.0, x(32.04), 8.62)
     plate_via(zf_head.center().x, 7.8)
     riser(zf_head.center().x, Spot(zf_head.center().y), Spot(7.8, "Metal3"))
@@ -461,9 +462,9 @@ def half(side, h):
 
     # Draw the W buffer's nmos row with the Cc switch
     y_buffer = 0.0
-    buffer_below = chan(-5.0, ["vss", "vdd", "bn", "w", "ccplate"])
+    buffer_below = chan(-5.0, ["vss", "vdd", "bn", "w", "ccres"])
     buffer_gates = chan(7.0, ["z", "vbn", "bp", "ccen"])
-    for device in (mos("nmosHV", 45.5, y_buffer, 6, 0.45, 1, "ccplate", "ccen", "vss"),
+    for device in (mos("nmosHV", 45.5, y_buffer, 6, 0.45, 1, "ccres", "ccen", "vss"),
                    mos("nmosHV", 47.2, y_buffer, 16, 0.45, 4, "vdd", "z", "bn"),
                    mos("nmosHV", 51.4, y_buffer, 20, 1, 4, "bn", "vbn", "vss"),
                    mos("nmosHV", 57.8, y_buffer, 48, 0.45, 12, "vdd", "bp", "w")):
@@ -511,15 +512,20 @@ def half(side, h):
     riser(x(74.2), rails["vss"], buffer_below["vss"], between["vss"])
     riser(x(73.5), buffer_below["vdd"], source_above["vdd"], rails["vdd"])
 
-    # Strap the bias lines and the Cc plate
+    # Strap the bias lines
     riser(x(43.0), ncgates["vbnc"], buses["vbnc"])
     riser(x(43.6), pcgates["vbpc"], buses["vbpc"])
     riser(x(44.2), buffer_gates["vbn"], buses["vbn"])
     riser(x(44.8), buffer_gates["ccen"], buses["ccen"])
     riser(x(46.0), output_gates["vbp"], buses["vbp"])
-    rect("Metal4", x(36.9), 9.95, x(45.4), 10.25)
-    via("Metal4", x(36.9), 10.1)
-    riser(x(45.4), buffer_below[n("ccplate")], Spot(10.1, "Metal4"))
+
+    # Lay R_cc below the W buffer, between the Cc plate and its switch
+    r_cc = res(45.7, -9.4, 1, R_CC_LENGTH, lying=True)
+    plate_head, switch_head = ends(r_cc)
+    rect("Metal4", x(35.8), 9.95, plate_head.center().x, 10.25)
+    via("Metal4", x(35.8), 10.1)
+    riser(plate_head.center().x, Spot(plate_head.center().y), Spot(10.1, "Metal4"))
+    riser(switch_head.center().x, Spot(switch_head.center().y), buffer_below[n("ccres")])
 
     # Strap the W buffer
     riser(x(46.3), nmiddle[n("z")], buffer_gates[n("z")], follower_gates[n("z")])
