@@ -60,8 +60,8 @@ signoff: setup decks layout
 	done; \
 	exit $$status
 
-# Run the tests, then the sign-off
-check: test signoff
+# Run the tests, the own LU.b check on the drawn core, then the sign-off
+check: test latchup signoff
 
 # Run 200 offset samples at slow_cold, recorded in doc/offset200.md
 offset200: setup decks layout
@@ -70,11 +70,11 @@ offset200: setup decks layout
 # Run the short benches at the crossings, recorded in doc/crossings.md
 crossings: setup decks layout
 	signoff sim bench/outside_ci.toml ac step loop --corner $(CROSSINGS) -j $(JOBS) --out build/crossings | tee build/crossings.log
-	signoff sim bench/outside_ci_headroom.toml op --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_headroom | tee -a build/crossings.log
+	signoff sim bench/outside_ci_schematic.toml op --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_headroom | tee -a build/crossings.log
 
 # Rank the noise contributions at fast_hot and tt, recorded in doc/noise_contributions.md
 contributions: setup decks layout
-	signoff sim bench/outside_ci.toml contributions --corner fast_hot,tt -j 2 --out build/contributions | tee build/contributions.log
+	signoff sim bench/outside_ci_schematic.toml contributions --corner fast_hot,tt -j 2 --out build/contributions | tee build/contributions.log
 
 # Run ac, step and loop with the inner well junctions where the loops are least damped, recorded in doc/well_junctions.md
 wells: setup decks

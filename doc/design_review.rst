@@ -112,10 +112,11 @@ findings beside the transistor-level runs that answer them.
      - Cc sits beside the zero branch and lowers its pole, so the 2 kOhm loop would gain about half the
        phase of the 5 kOhm one, 57.5 deg and 10.2 % overshoot at fast_hot by hand.
      - risks overshoot_2k
-     - None taken. On the schematic the loop bench gives 60.9 and 61.0 deg for the 2 kOhm and 5 kOhm
-       main loops at fast_hot, and the step bench 7.4 % and 7.6 % (CI run of commit 0271f09), so the
-       loops stay balanced on transistors. An rppd
-       in series with Cc (R_cc Cc = R_zf C_Zf) remains the fix if extraction separates them.
+     - Taken once the core was drawn. On the schematic the loops stayed balanced (60.9 and 61.0 deg at
+       fast_hot, CI run of commit 0271f09), but on the extracted core with every well junction the
+       2 kOhm loop fell to 59.8 deg and 9.08 % overshoot at fast_hot (``make wells``, commit ab79ee6).
+       Cc now has a 1.25 kOhm rppd in series (R_cc Cc near R_zf C_Zf with the switch) and is 200 fF:
+       61.7 deg and 6.8 % at fast_hot on the extracted core (commit 745e9a4).
      - loop and step benches at every corner, both settings
    * - Z2
      - A one-pole Z_t has no phase lead and overpredicts the 5 kOhm bandwidth at slow_hot by 9 to 21 %.
@@ -136,8 +137,9 @@ findings beside the transistor-level runs that answer them.
        zero, so overshoot could grow from 7.0 to 8.4 % (5 kOhm) at fast_hot.
      - risks overshoot rows
      - R_zf C_Zf is held constant when C_Zf is trimmed, and the margin is judged on the extracted core.
-       On the drawn core C_Zf went from 10.5 to 10.65 um and R_zf from 6.5 to 6.32 um, which gives
-       8.48 % (2 kOhm) and 7.22 % (5 kOhm) at fast_hot and 132.4 MHz at slow_hot (commit e9da90e).
+       On the drawn core C_Zf is 10.6 um and R_zf 6.38 um, against 10.5 and 6.5 um on the schematic,
+       which with R_cc gives 6.8 % (2 kOhm) and 7.3 % (5 kOhm) at fast_hot and 132.9 MHz at slow_hot
+       on the extracted core (``signoff sim signoff/tia.toml ac step``, commit 745e9a4).
      - step and loop benches on the extracted core at every corner
    * - Z5
      - Noise of 92.3 nA at fast_hot is over the architecture's 80 nA budget, and R_zf adds only 0.2 nA of it.
@@ -211,10 +213,12 @@ a fix come from the runs it names, on the schematic.
        the substrate that neither the PSP model nor Magic's extraction contains. The PCell well of xp2
        alone is about 17 fF, and the 5 kOhm overshoot at fast_hot rises about 0.026 points per fF at X.
      - risks overshoot_5k
-     - ddnwpsub junctions sized from the PCell wells are placed at in, xr, outn and outp in tia_top and
-       in the loop bench. The inner ones are added in an outside-CI run, in which the 5 kOhm overshoot
-       is 8.9 % at fast_hot and 9.9 % at the crossing ss_bcs_hot, with 59.9 and 58.9 deg of phase margin
-       (``make wells``, commit 31c7ce9). A 'tool:' row stands in ``signoff/pending``.
+     - ddnwpsub junctions sized from the drawn wells are placed at in, xr, outn and outp in tia_top and
+       in the loop bench. The inner ones are added in an outside-CI run, first on the schematic with the
+       PCell wells (8.9 % overshoot at fast_hot, 5 kOhm, ``make wells``, commit 31c7ce9), and now on
+       the extracted core, whose netlist keeps the inner nets by name: 8.0 % at fast_hot and 9.6 % at
+       the crossing ss_bcs_hot (``make wells``, commit 745e9a4). A 'tool:' row stands in
+       ``signoff/pending``.
      - every bench through tia_top, with the junctions sized from the drawn wells since the core is
        drawn; ``make wells`` (doc/well_junctions.md)
    * - R6
@@ -228,5 +232,73 @@ a fix come from the runs it names, on the schematic.
      - The side of the Cc plate from the square-root formula, 12.5959 um, is off the 5 nm grid, and the
        cmim PCell draws it there, so DRC fails.
      - blocks DRC
-     - Every PCell size in the netlists is a literal on the 5 nm grid (Cc plate 12.595 um).
+     - Every PCell size in the netlists is a literal on the 5 nm grid (Cc plate 12.595 um, later
+       11.5 um with R_cc).
      - DRC of the drawn core
+
+Review of the drawing step
+--------------------------
+
+The plan for drawing the core was reviewed by one reviewer who read the specification, the architecture,
+the tool notes, the netlists of the first circuit and the plan, with the schematic's worst figures at the
+four corners. Its findings were checked against the kit's DRC deck and the netlists. The figures of a
+failing case are the reviewer's, and those of a fix come from the runs that the row names, on the
+extracted core unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The kit's LU.b passes an N+ area that only touches the ties grown by 20 um, so a W output nmos
+       10.7 um long with its near end 12 um from the only tie passes with its far end 22.7 um away, and a
+       planted "tie left out" fault could pass the same way.
+     - blocks the specification's own rule script
+     - The own check ``layout/latchup.py`` (R6), a 'tool:' row in ``signoff/pending``, and a layout
+       fault that LVS must catch (the replica's follower output strapped to the main half's gate
+       track). The drawn core's worst N+ point lies 12.35 um from a tie.
+     - ``make latchup`` in CI; ``tests/test_latchup.py``; the fault ``nn_strap_to_main`` in
+       ``signoff/tia_core.toml``
+   * - L2
+     - The X output pmos split into two wells at the ends of an ABBA row puts about 29 fF of well on in
+       and 19 fF on xr, and at 0.026 points of overshoot per fF at fast_hot that leaves about 6 fF for
+       X wiring under an 8.5 % margin, with halves that differ.
+     - risks overshoot_5k
+     - The pmos followers and X outputs of both halves form cross-coupled quads of wells of one shape,
+       with xp1 at 4 fingers so that it splits evenly. in and xr each carry two wells of 7.52 x 6.24 um
+       (28.6 fF at tt), sized from the drawn wells in tia_top. The extracted X wiring is 33.5 and
+       32.0 fF.
+     - step and loop benches on the extracted core at every corner; ``make wells`` at fast_hot and
+       ss_bcs_hot (doc/well_junctions.md)
+   * - L3
+     - Of 92.5 nA, 38 % of the power is in the pmos mirrors, so 72.8 nA comes from the rest, and 80 nA
+       needs a drop of 0.4 to 0.75 V out of the X window.
+     - risks headroom if forced
+     - The aim was 85 nA. The degenerated pmos mirror (R3) reaches 89.3 nA on the schematic and
+       88.8 nA on the extracted core at fast_hot (commit 745e9a4), within the architecture's margin of
+       90 nA but not the aim. A lower figure needs a change of the X stage's current or of the mirror
+       topology, which would be reviewed as a change of the architecture.
+     - noise bench at every corner; ``make contributions`` (doc/noise_contributions.md); headroom row
+       at every corner and crossing
+   * - L4
+     - The layout key moves every bench onto the extracted core, so the op bench's device probes fail,
+       and the offset row gets new draws per finger, so a new set of 20 samples could pass 40 mV.
+     - risks headroom, offset
+     - The headroom row has a configuration of its own on the schematic (R2). The offset bench was run
+       on the extracted core as soon as it was drawn, 20.8 mV at slow_cold (``--samples 20``, commit
+       e9da90e).
+     - ``signoff run`` on ``signoff/tia_headroom.toml`` and ``signoff/tia.toml`` in CI
+   * - L5
+     - The square-root formula gives the Cc plate a side of 12.5959 um, off the 5 nm grid.
+     - blocks DRC
+     - Every PCell size is a literal on the grid (R7).
+     - DRC of the drawn core in ``signoff run signoff/tia_core.toml``
+
+The review found sound: breaking the loops at the W and feedback-head port pairs, the jumper resistance of
+an interleaved resistor array (about -0.7 % on the ratio), and the supply rejection of a 10 fF mismatch of
+X between the halves (about 61 dB at 10 MHz).

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The corners of the sign-off pair slow MOS with slow passives and fast MOS with fast passives. The crossings below pair them otherwise, or put a low supply at the fast end. They are defined once, in `bench/crossings.toml`, and `make crossings` runs them outside CI on the schematic with nominal devices: ac, step and loop through `bench/outside_ci.toml`, and the op bench through `bench/outside_ci_headroom.toml`, which keeps the headroom row on the schematic.
+The corners of the sign-off pair slow MOS with slow passives and fast MOS with fast passives. The crossings below pair them otherwise, or put a low supply at the fast end. They are defined once, in `bench/crossings.toml`, and `make crossings` runs them outside CI with nominal devices: ac, step and loop through `bench/outside_ci.toml`, which simulates whatever `signoff/tia.toml` gives for tia_core (the extracted core since it is drawn), and the op bench through `bench/outside_ci_schematic.toml`, which keeps the headroom row on the schematic because it probes devices by name.
 
 | Corner | MOS | Passives | Supply | Temperature |
 |---|---|---|---|---|
@@ -10,7 +10,7 @@ The corners of the sign-off pair slow MOS with slow passives and fast MOS with f
 | ss_bcs_hot | ss | bcs | 3.0 V | 85 C |
 | ff_wcs_cold | ff | wcs | 3.6 V | -40 C |
 
-## Results
+## Results on the schematic
 
 The first run, on commit f6b5e74, found the project's headroom row missed at ff_wcs_cold (65 mV in the pmos mirror cascode xpci), and the pmos cascode line was changed as the design failure notes describe (Corner margins, second pass). The table below is the run of `make crossings` on commit aab4b97, with the degenerated pmos mirror and the well junctions at X and W, and the four corners of the sign-off beside the crossings.
 
@@ -27,3 +27,21 @@ The first run, on commit f6b5e74, found the project's headroom row missed at ff_
 | least V_DS - V_DS,sat (mV) | 174 | 159 | 122 | 128 | 135 | 170 | 152 | 131 | 115 | at least 100 |
 
 Every row holds at every crossing. The overshoot at ss_bcs_hot (9.2 % at 5 kOhm) is the closest to its limit. Slow MOS give the lowest R_X, and fast passives the lowest R_F and C_Zf, so the 5 kOhm loop is least damped there (59.5 deg), as DR3 of the design review expected. Without the well junctions it was 8.4 % (commit aaa39ea), and with the inner junctions as well it is 9.9 %, as the record of the well junctions shows. The least headroom is in the nmos mirror cascode xnci at ff_wcs_cold (115 mV) and in the X output nmos xn2 at slow_hot (122 mV), where the drop of the pmos source resistors is taken.
+
+## Results on the extracted core
+
+The table below is the run of `make crossings` on commit 745e9a4: ac, step and loop on the extracted core with the well junctions at X and W and with the compensation set again on the drawn core (R_cc in series with a 200 fF Cc, C_Zf of 10.6 um), and the op bench on the schematic of the same commit.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot | ff_hot_low | sf_cold_low | fs_cold_low | ss_bcs_hot | ff_wcs_cold | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ratio | 2.4978 | 2.4985 | 2.4965 | 2.4958 | 2.4949 | 2.4983 | 2.4985 | 2.4964 | 2.4984 | 2.425 to 2.575 |
+| bw_2k (MHz) | 191.9 | 144.3 | 139.0 | 249.3 | 236.8 | 188.8 | 189.7 | 216.8 | 152.9 | at least 120 |
+| bw_5k (MHz) | 178.0 | 136.3 | 132.9 | 228.4 | 217.1 | 173.9 | 176.4 | 202.1 | 139.3 | at least 120 |
+| overshoot_2k (%) | 0.85 | 0.00 | 0.00 | 6.82 | 6.58 | 0.27 | 0.72 | 7.22 | 0.00 | at most 10 |
+| overshoot_5k (%) | 1.28 | 0.00 | 0.29 | 7.31 | 7.27 | 0.49 | 1.08 | 8.84 | 0.00 | at most 10 |
+| settle_2k (ns) | 3.26 | 5.16 | 4.95 | 4.71 | 4.94 | 3.45 | 3.32 | 5.47 | 5.28 | at most 15 |
+| settle_5k (ns) | 4.90 | 5.20 | 4.79 | 5.08 | 5.35 | 3.62 | 4.70 | 5.88 | 5.74 | at most 15 |
+| worst phase margin (deg) | 66.9 | 69.7 | 68.0 | 61.7 | 61.7 | 68.1 | 67.2 | 60.2 | 72.3 | at least 45 |
+| least V_DS - V_DS,sat (mV), schematic | 178 | 161 | 118 | 124 | 131 | 174 | 154 | 129 | 118 | at least 100 |
+
+Every row holds at every crossing on the extracted core. The 5 kOhm overshoot at ss_bcs_hot (8.84 %) is the one figure past the architecture's margin of 8.5 %, which is judged at the four corners of the sign-off, and with the inner well junctions as well it is 9.56 % (`make wells`, same commit, in the record of the well junctions). The bandwidth is lowest at slow_hot, 132.9 MHz at 5 kOhm against the margin of 132 MHz, and it is the same C_Zf that sets both ends, so there is no room left to trade between them.

@@ -62,3 +62,13 @@ The figures in this table are from the extracted core, in single-bench runs made
 | pSD.b between single-finger pmos units | Each PCell draws its own pSD 0.18 um beyond its Activ, which left gaps of 0.26 um at a 1.9 um pitch. | One pSD rectangle covers each row of units. |
 | overshoot_2k of 10.1 % at fast_hot and bw_5k of 132.1 MHz at slow_hot on the first floorplan | The mirror-gate nodes dp and dn carried 28 to 32 fF of wiring, which lowered the mirror poles. In the schematic, 30 fF on each added 5 points of overshoot at fast_hot, against 0.6 points for 30 fF on X. | The quads drain into one middle channel, the pmos mirror sits at the height of the input row, the mirror gates and the input cascode's drain share one track, dummy gates are tied to their sources, and X, Z, dp and dn are drawn at the least width. dp fell to 19 to 21 fF and dn to 24 to 25 fF. |
 | overshoot_2k of 8.9 % at fast_hot after that change, with the degenerated pmos mirror | The shorter Z routes (22 fF of wiring) left the 2 kOhm loop less damped. | C_Zf went from 10.5 to 10.65 um and R_zf from 6.5 to 6.32 um, so the zero stays put: 8.48 % at fast_hot and 132.4 MHz at slow_hot. |
+
+## Compensation of the extracted core
+
+These were met once the inner well junctions (np and bp) were attached to the extracted core by its net names (`make wells`). The figures come from `make wells` and `signoff sim signoff/tia.toml ac step loop` on the extracted core, first on commit ab79ee6 and then on copies of its extracted netlist with the change in question edited in (uncommitted runs while designing). The fix is commit 745e9a4.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| overshoot_2k of 9.08 % at fast_hot with every well junction, against the architecture's margin of 8.5 % (8.48 % with the port junctions alone) | Extraction loaded Z and the mirror gates, and the 2 kOhm loop became the least damped one (59.8 deg against 61.2 deg at 5 kOhm), because Cc sat on Z without the zero that R_zf gives C_Zf, as the review of the compensation zero (Z1) had expected. | An rppd in series with Cc, R_cc Cc near R_zf C_Zf with the switch. |
+| bw_2k fell from 133.3 to 120.4 MHz at slow_hot with 1 kOhm in series with the 240 fF Cc | With its own zero the 2 kOhm loop was over-damped at the slow corners (a first-order roll-off, -0.84 dB at 60 MHz). | Cc cut to 200 fF (11.5 um) and R_cc set to 1.25 kOhm (4.8 um): 139 MHz at slow_hot and 7.3 % at fast_hot with every junction. |
+| bw_5k of 131.4 MHz at slow_hot once R_cc was drawn, against the margin of 132 MHz | In the 5 kOhm setting the switch is open, and Z still sees Cc in series with the parasitics of its plate, R_cc and the switch drain, about 1 MHz worth. | C_Zf from 10.65 to 10.6 um and R_zf from 6.32 to 6.38 um, so the zero stays put: 132.9 MHz. At 10.5 um the crossing ss_bcs_hot reached 10.1 % overshoot with every junction, so 10.6 um is the least C_Zf that keeps that crossing under 10 %. |

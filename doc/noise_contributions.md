@@ -1,6 +1,6 @@
 # Noise contributions
 
-The contributions bench runs the noise bench's circuit with ngspice's integrated summary over 1 kHz to 120 MHz at the 5 kOhm setting, and ranks every device by its input-referred rms contribution. Run it with `make contributions`. The figures below come from that command on the schematic of commit 6d94130, at fast_hot and tt. The summary gives 88.81 nA at fast_hot and 80.00 nA at tt. The noise bench gives 89.30 nA and 80.26 nA at the same corners from its own integration of the spectrum (`signoff sim signoff/tia.toml noise`, same circuit). Since commit 76ce42e, tia_top also holds the well junctions at X and W, and the noise bench gives 89.54 nA at fast_hot and 80.49 nA at tt.
+The contributions bench runs the noise bench's circuit with ngspice's integrated summary over 1 kHz to 120 MHz at the 5 kOhm setting, and ranks every device by its input-referred rms contribution. Run it with `make contributions`. The figures below come from that command on the schematic of commit 6d94130, at fast_hot and tt. The summary gives 88.81 nA at fast_hot and 80.00 nA at tt. The noise bench gives 89.30 nA and 80.26 nA at the same corners from its own integration of the spectrum (`signoff sim signoff/tia.toml noise`, same circuit). Since commit 76ce42e, tia_top also holds the well junctions at X and W, and the noise bench gives 89.54 nA at fast_hot and 80.49 nA at tt. On commit 745e9a4, after the wire loads left the drawn cells and the compensation was set again on the drawn core, the same command gives 88.87 nA at fast_hot on the schematic, and the noise bench 88.83 nA on the extracted core.
 
 ## Largest devices at fast_hot
 

@@ -9,7 +9,7 @@ Four pmos devices of each OFCC sit in a well of their own that is tied to a sign
 | xp1, pmos follower of the X stage | np | the outside-CI run below only |
 | xbp1, pmos follower of the W buffer | bp | the outside-CI run below only |
 
-The junctions at the ports are placed in tia_top, outside the drawn core, so they stay in place when the core is extracted. The sign-off refuses a ddnwpsub inside a listed cell, so the inner nodes np and bp cannot carry theirs in tia_core. They are reached only by the decks of `make wells`, which add them at the top level by their flattened names (for example `xdut.xcore.xmain.np`).
+The junctions at the ports are placed in tia_top, outside the drawn core, so they stay in place when the core is extracted. The sign-off refuses a ddnwpsub inside a listed cell, so the inner nodes np and bp cannot carry theirs in tia_core. They are reached only by the decks of `make wells`, which add them at the top level by the names that the extracted netlist keeps for them (for example `xdut.xcore.xmain_np`).
 
 ## Sizes
 
@@ -22,37 +22,27 @@ Each junction has the size of a well that `layout/tia_core.py` draws, and the sc
 | np | xp1 (20 um, 4 fingers) | 2 x 4.40 x 6.24 | 54.9 | 42.6 | 2.66 V, 20.7 fF | 2.76 V, 20.5 fF |
 | bp | xbp1 (40 um, 10 fingers) | 10.64 x 5.24 | 55.8 | 31.8 | 2.64 V, 14.3 fF | 2.74 V, 14.1 fF |
 
-Each half carries the same junctions. The capacitances are from the wellcap bench of `make wells` at tt and fast_hot, on the schematic with the degenerated pmos mirror (an uncommitted run while drawing the core). The drawn X junction is larger than the 17 fF of the PCell's own well, because the quad needs two wells and each needs its own tap. `bench/pcell_wells.py` prints the PCell wells that the first sizes came from (10.90 x 6.24 um at X, 20.26 x 6.24 um at W, 5.44 x 5.24 um at np and 9.34 x 5.24 um at bp).
+Each half carries the same junctions. The capacitances at fast_hot are from the wellcap bench of `make wells` on the extracted core (commit 745e9a4), and those at tt from the same bench in an uncommitted run on the schematic while the core was drawn. The drawn X junction is larger than the 17 fF of the PCell's own well, because the quad needs two wells and each needs its own tap. `bench/pcell_wells.py` prints the PCell wells that the first sizes came from (10.90 x 6.24 um at X, 20.26 x 6.24 um at W, 5.44 x 5.24 um at np and 9.34 x 5.24 um at bp).
 
 ## The run with the inner junctions
 
-The runs below were made with the PCell sizes, before the core was drawn, and have not been repeated with the drawn wells.
+`make wells` runs the ac, step and loop benches with all eight junctions at fast_hot and at the crossing ss_bcs_hot, where the loops are least damped, through `bench/outside_ci_wells.toml`, which simulates the extracted core and holds it to the locked limits. Its decks include the ac, step and loop decks of CI and add the four inner junctions. The operating voltages that wellcap prints at np and bp (2.5 to 2.8 V) show that the diodes sit on the inner nets, since a diode on a net of its own would rest at 0 V.
 
-`make wells` runs the ac, step and loop benches with all eight junctions at fast_hot and at the crossing ss_bcs_hot, where the loops are least damped, through `bench/outside_ci_wells.toml`, which holds them to the locked limits on the schematic. Its decks include the ac, step and loop decks of CI and add the four inner junctions.
+The table compares the extracted core with the port junctions of tia_top alone (`make crossings`, as CI runs it) and with the inner junctions added (`make wells`), both on commit 745e9a4.
 
-To check that an element at the top level really connects to an inner node by its flattened name, the generated decks of this run were also simulated with the four inner diodes moved into the ofcc subcircuit instead. Bandwidth, overshoot and phase margin agreed to every printed digit.
+| Figure | fast_hot, ports | fast_hot, ports and inner | ss_bcs_hot, ports | ss_bcs_hot, ports and inner | Limit |
+|---|---|---|---|---|---|
+| overshoot, 2 kOhm (%) | 6.82 | 7.47 | 7.22 | 7.85 | at most 10 |
+| overshoot, 5 kOhm (%) | 7.31 | 7.99 | 8.84 | 9.56 | at most 10 |
+| settling, 5 kOhm (ns) | 5.08 | 5.13 | 5.88 | 5.92 | at most 15 |
+| worst phase margin (deg) | 61.7 | 61.1 | 60.2 | 59.7 | at least 45 |
+| bandwidth, 2 kOhm (MHz) | 249.3 | 248.8 | 216.8 | 216.7 | at least 120 |
+| bandwidth, 5 kOhm (MHz) | 228.4 | 228.3 | 202.1 | 202.1 | at least 120 |
 
-The table compares the design without any junction (the benches on commit 6d94130), with the port junctions of tia_top alone (commit 76ce42e, as CI runs it), and with the inner junctions added (`make wells`, commit 76ce42e), all at fast_hot on the schematic.
+The inner junctions add about 0.7 points of overshoot. At fast_hot every figure keeps the architecture's margins (overshoot at most 8.5 %, phase margin at least 55 deg). At the crossing ss_bcs_hot the 5 kOhm overshoot passes that margin and keeps 0.44 points to the limit. This run set the compensation of the drawn core: before R_cc was added, the 2 kOhm overshoot with every junction was 9.08 % at fast_hot (commit ab79ee6), as the design failure notes record.
 
-| Figure at fast_hot | No junction | Ports | Ports and inner nodes | Limit |
-|---|---|---|---|---|
-| overshoot, 2 kOhm (%) | 7.05 | 7.70 | 8.30 | at most 10 |
-| overshoot, 5 kOhm (%) | 7.36 | 8.12 | 8.89 | at most 10 |
-| worst phase margin (deg) | 61.2 | 60.5 | 59.9 | at least 45 |
-| bandwidth, 2 kOhm (MHz) | 235.1 | 235.8 | 235.9 | at least 120 |
-| bandwidth, 5 kOhm (MHz) | 246.0 | 246.6 | 246.7 | at least 120 |
+## Before the core was drawn
 
-Every row keeps its margin. The overshoot at 5 kOhm rises by 1.5 points, of which the X junction accounts for about 0.45 at the rate of 0.026 points per fF, and 1.1 points remain to the limit for the wiring of the drawn core. The bandwidth is lowest at slow_hot, so the same configuration was also run at the other corners. With all eight junctions, slow_hot gives 134.1 and 141.7 MHz and the 5 kOhm overshoot stays under 1.7 % at tt, slow_cold and slow_hot.
+The first run of `make wells` was made on the schematic with the wells that the PCell draws for each device alone, on commit 76ce42e (fast_hot) and 31c7ce9 (ss_bcs_hot). With the port and inner junctions it gave 8.30 % and 8.89 % of overshoot (2 and 5 kOhm) and 59.9 deg at fast_hot, and 7.68 % and 9.90 % with 58.9 deg at ss_bcs_hot, against 7.05 %, 7.36 % and 61.2 deg without any junction at fast_hot (commit 6d94130). The overshoot at 5 kOhm rose by 1.5 points at fast_hot, of which the X junction accounts for about 0.45 at the rate of 0.026 points per fF.
 
-The crossing ss_bcs_hot (ss MOS, bcs passives, 3.0 V, 85 C) is the least damped case of the crossings run, and there the junctions take nearly all of the margin. The figures below come from `make wells` on commit 31c7ce9 and `make crossings` on commit aab4b97 (the same circuit), and from the crossings run of commit aaa39ea for the design without junctions.
-
-| Figure at ss_bcs_hot | No junction | Ports | Ports and inner nodes | Limit |
-|---|---|---|---|---|
-| overshoot, 2 kOhm (%) | 6.47 | 7.13 | 7.68 | at most 10 |
-| overshoot, 5 kOhm (%) | 8.37 | 9.19 | 9.90 | at most 10 |
-| settling, 5 kOhm (ns) | 5.44 | 5.49 | 7.11 | at most 15 |
-| worst phase margin (deg) | 60.1 | 59.5 | 58.9 | at least 45 |
-
-Every row is met there too, but with 0.1 point of overshoot left. The wiring of the drawn core adds capacitance at X, so the drawn wells and the extracted core must be checked at this crossing, and the compensation must be set again there if the row is missed.
-
-The inner junctions are covered by this run alone, and the sign-off lists them as an open item until the drawn wells are extracted with their junctions.
+The inner junctions are covered by these runs alone, and the sign-off lists them as an open item, because Magic's extraction of this kit leaves every n-well junction out.
