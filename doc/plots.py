@@ -20,7 +20,7 @@ def analyses(path, kind):
     return [plot for plot in raw.read(path) if plot.kind == kind]
 
 
-def panels(run, bench, kind, trace, frame, title, output):
+def panels(run, bench, kind, trace, frame, title, output, view):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
     for corner in CORNERS:
         path = run / bench / corner / f"{bench}.raw"
@@ -28,13 +28,13 @@ def panels(run, bench, kind, trace, frame, title, output):
             trace(axis, plot, corner)
     frame(axes)
     axes[1].legend(fontsize=8)
-    figure.suptitle(f"{title}, schematic", fontsize=10)
+    figure.suptitle(f"{title}, {view}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"plots: wrote {output}")
 
 
-def transimpedance(run, output):
+def transimpedance(run, output, view):
     def trace(axis, plot, corner):
         gain = np.abs(plot["v(outp)"] - plot["v(outn)"])
         axis.semilogx(plot.scale, 20 * np.log10(gain), label=corner)
@@ -47,10 +47,10 @@ def transimpedance(run, output):
             axis.grid(True, which="both", alpha=0.3)
         axes[0].set_ylabel("transimpedance (dBOhm)")
 
-    panels(run, "ac", "ac", trace, frame, "Differential transimpedance", output)
+    panels(run, "ac", "ac", trace, frame, "Differential transimpedance", output, view)
 
 
-def step(run, output):
+def step(run, output, view):
     def trace(axis, plot, corner):
         time = plot.scale
         difference = np.real(plot["v(outp)"] - plot["v(outn)"])
@@ -65,17 +65,18 @@ def step(run, output):
             axis.grid(True, alpha=0.3)
         axes[0].set_ylabel("outp - outn change (mV)")
 
-    panels(run, "step", "tran", trace, frame, "Step response", output)
+    panels(run, "step", "tran", trace, frame, "Step response", output, view)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/tia/spec", help="spec folder of a run")
     parser.add_argument("--output", default="doc")
+    parser.add_argument("--view", default="extracted core", help="what the run simulated, for the titles")
     options = parser.parse_args()
     run, output = Path(options.run), Path(options.output)
-    transimpedance(run, output / "transimpedance.png")
-    step(run, output / "step.png")
+    transimpedance(run, output / "transimpedance.png", options.view)
+    step(run, output / "step.png", options.view)
 
 
 if __name__ == "__main__":

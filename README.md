@@ -9,46 +9,55 @@ This IP is the pseudo-differential transimpedance front end for the photodiode i
            |                 |
   in ------+                 +------ xr
            |                 |
-     +-----X-----+     +-----X-----+
- +-->Y main OFCC |     | replica   Y<--+
- |   | W   Z  ZC |     | ZC  Z   W |   |
- |   +-+---+--+--+     +--+--+---+-+   |
- |     |   |  +-> zcm  zcr <-+ |   |   |
- |   tia_fb (2k/5k, Cc)   tia_fb (2k/5k, Cc)
- |     |                           |   |
- |   outn                        outp  |
- +---------------- vref ---------------+
+ +- tia_core, drawn and extracted --------------+
+ |   +-----X-----+     +-----X-----+            |
+ |   Y main OFCC |     | replica   Y            |
+ |   | W   Z  ZC |     | ZC  Z   W |            |
+ |   +-+---+--+--+     +--+--+---+-+            |
+ |     |   |  +-> zcm  zcr <-+ |   |            |
+ |   tia_fb (2k/5k, Cc)   tia_fb (2k/5k, Cc)    |
+ |     |    fbn                 fbp |           |
+ +-----|-----|------------------|---|-----------+
+       |     |                  |   |
+     outn ---+ strap    strap  +--- outp
+        ^                            ^
+        +--------- vref (to both Y) -+
                     |
                   bias <-- iref (50 uA)          sel2k, sel5k: static pins
 ```
 
-A photocurrent into `in` raises `outp - outn` by the transimpedance. Both outputs drive the limiting stage of the receiver through its AC coupling.
+A photocurrent into `in` raises `outp - outn` by the transimpedance. Both outputs drive the limiting stage of the receiver through its AC coupling. The drawn core holds both OFCCs and their feedback networks. The bias block, the replica's dummy capacitor, the straps from each W to the head of its feedback string, and the well junctions at X and W (see below) are in `ip/tia_top.spice` and stay schematic.
 
 ## Results
 
-Every figure below comes from the schematic (tia_core and bias as transistors, nothing extracted yet). They were made by the CI run of commit 0271f09, `signoff run signoff/tia.toml`, which ended SIGNOFF OPEN because the model row is not built. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
+The figures below come from the clean-clone CI run of commit 75b6cea (`bash .ci/run` with an empty HOME), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the schematic bias block in every bench. The circuit, the layout and the benches have not changed since. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner. The column "netlist" says what each figure was simulated on.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | 2.498 | 2.499 | 2.496 | 2.496 |
-| bandwidth, 2 kOhm (MHz) | at least 120 | 183.1 | 139.2 | 132.7 | 236.5 |
-| bandwidth, 5 kOhm (MHz) | at least 120 | 188.8 | 140.7 | 138.6 | 246.7 |
-| input-referred noise, 5 kOhm (nA rms) | at most 100 | 83.5 | 71.9 | 88.4 | 92.5 |
-| settling to 1 %, 2 kOhm (ns) | at most 15 | 5.06 | 5.15 | 5.08 | 5.07 |
-| settling to 1 %, 5 kOhm (ns) | at most 15 | 3.32 | 5.45 | 4.96 | 4.72 |
-| overshoot, 2 kOhm (%) | at most 10 | 1.44 | 0.01 | 0.10 | 7.37 |
-| overshoot, 5 kOhm (%) | at most 10 | 0.77 | 0.00 | 0.00 | 7.61 |
-| 10 MHz supply rejection (dB) | at least 30 | 48.4 | 40.3 | 39.1 | 46.9 |
-| differential offset, 5 kOhm (mV) | at most 40 | 29.7 | 30.4 | 28.0 | 27.9 |
-| power at 3.3 V, 27 C (mW) | at most 20 | 4.54 | | | |
-| PRBS7 eye at the limiting stage (%) | at least 50 | 97.8 | 97.7 | 97.2 | 95.4 |
-| worst phase margin of four loops (deg) | at least 45 | 66.3 | 69.1 | 68.2 | 60.9 |
-| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | -58.9 | -41.8 | -40.3 | -61.8 |
-| noise, stretch (nA rms) | at most 70 | 83.5 | 71.9 | 88.4 | 92.5 |
-| least V_DS - V_DS,sat, project row (mV) | at least 100 | 176 | 159 | 129 | 129 |
-| model bandwidth error (%) | at most 10 | not built | | | |
+| Row | Limit | Netlist | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | extracted | 2.498 | 2.499 | 2.497 | 2.496 |
+| bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 191.9 | 144.3 | 139.0 | 249.3 |
+| bandwidth, 5 kOhm (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
+| input-referred noise, 5 kOhm (nA rms) | at most 100 | extracted | 79.9 | 68.7 | 84.9 | 88.8 |
+| settling to 1 %, 2 kOhm (ns) | at most 15 | extracted | 3.26 | 5.16 | 4.95 | 4.71 |
+| settling to 1 %, 5 kOhm (ns) | at most 15 | extracted | 4.90 | 5.20 | 4.79 | 5.08 |
+| overshoot, 2 kOhm (%) | at most 10 | extracted | 0.85 | 0.00 | 0.00 | 6.82 |
+| overshoot, 5 kOhm (%) | at most 10 | extracted | 1.28 | 0.00 | 0.29 | 7.31 |
+| 10 MHz supply rejection (dB) | at least 30 | extracted | 51.8 | 41.6 | 40.1 | 46.8 |
+| differential offset, 5 kOhm (mV) | at most 40 | extracted | 18.0 | 19.4 | 18.3 | 17.1 |
+| power at 3.3 V, 27 C (mW) | at most 20 | extracted | 4.54 | | | |
+| PRBS7 eye at the limiting stage (%) | at least 50 | extracted | 98.1 | 97.5 | 97.1 | 96.1 |
+| worst phase margin of four loops (deg) | at least 45 | extracted | 66.9 | 69.7 | 68.0 | 61.7 |
+| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.3 | **-39.4** | -62.2 |
+| noise, stretch (nA rms) | at most 70 | extracted | **79.9** | 68.7 | **84.9** | **88.8** |
+| 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
+| least V_DS - V_DS,sat, project row (mV) | at least 100 | schematic | 178 | 161 | 118 | 124 |
+| model bandwidth error (%) | at most 10 | not built | | | | |
 
-The noise stretch row is missed at every corner. It gates nothing, and it is listed in `signoff/pending` with the model row, the layout and the other parts not built yet. The extracted figures that the specification asks for will replace these once the core is drawn.
+Figures in bold miss a stretch row, which gates nothing. Both stretch rows are listed in `signoff/pending` with the model row, which is not built yet. The specification asks for supply rejection, offset and power on the schematic. They are taken here on the extracted core, which holds those rows to the same limits. The core alone is bench core of `signoff/tia_core.toml`, and the headroom row is judged in `signoff/tia_headroom.toml` on the schematic, because its bench probes devices by name. In that run `signoff/tia.toml` ended SIGNOFF FAIL, because the planted switch fault still patched only the schematic. The fault now patches the layout script as well, so that the extracted core carries it, and `signoff run signoff/tia.toml --only faults` catches it (852 s, with the clean run beside it). The other two configurations ended SIGNOFF PASS.
+
+signoff prints "met on the schematic" beside every row of `signoff/tia.toml`, because the bias block has no layout. Each run's `cells.spice` holds tia_core as Magic extracted it, and `signoff/pending` lists the label as a tool item.
+
+The margins that the architecture budgets hold on the extracted core at every corner: bandwidth at least 132 MHz, noise at most 90 nA, overshoot at most 8.5 % and phase margin at least 55 deg. The bandwidth margin is the tightest (132.9 MHz at slow_hot, 5 kOhm). At the crossings of the ranges, run outside CI, every row holds, and the 5 kOhm overshoot at ss_bcs_hot (8.84 %, or 9.56 % with the inner well junctions) is the one figure past a margin (`doc/crossings.md`, `doc/well_junctions.md`).
 
 ## Running it
 
@@ -56,10 +65,11 @@ You need the tools below on PATH, and the IHP SG13G2 kit under `PDK_ROOT` (defau
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: it runs every bench at every corner and mismatch sample and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
+| `signoff` | the project's sign-off: it runs every bench at every corner and mismatch sample, DRC and LVS of the drawn core and the planted faults, and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | every bench, with the kit's OSDI models |
-| Python 3 with venv | the measurement code (numpy, scipy), its tests (pytest) and the plots (matplotlib), installed by `make setup` |
-| KLayout, Magic, Netgen | the layout of the core: KLayout draws it, Magic extracts it and Netgen matches it to the schematic |
+| KLayout | draws the core from the kit's PCells (`klayout -zz -r`) |
+| Magic, Netgen | extraction and LVS, run by `signoff` |
+| Python 3 with venv | the measurement code (numpy, scipy), its tests (pytest), the plots (matplotlib) and the layout checks and picture (the klayout package from PyPI), installed by `make setup` |
 
 Set up the Python environment, then run the tests and the whole sign-off:
 
@@ -68,70 +78,65 @@ make setup
 make check
 ```
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, one after another:
+`make check` runs the tests, draws the core, runs the project's own LU.b check on it (`make latchup`) and then `signoff run` on every configuration in `signoff/`, one after another:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/tia.toml` | models | every row of the specification, on the drawn core once its layout key is set |
-| `signoff/tia_core.toml` | analog | DRC and LVS of the drawn core, and its 5 kOhm bandwidth extracted |
-| `signoff/tia_headroom.toml` | models | the project's headroom row, always on the schematic, because the op bench probes devices by their schematic names |
+| `signoff/tia.toml` | models | every row of the specification on the extracted core, and the planted switch fault |
+| `signoff/tia_core.toml` | analog | DRC and LVS of the drawn core, its 5 kOhm bandwidth extracted, and the planted layout fault |
+| `signoff/tia_headroom.toml` | models | the project's headroom row on the schematic |
 
-`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Add `CONFIG=signoff/tia_headroom.toml` for the op bench. Three runs are made outside CI and recorded in `doc/`: `make offset200` (200 offset samples at slow_cold), `make crossings` (the short benches at the crossings of the ranges) and `make contributions` (the noise of every device).
+`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit 75b6cea took 12.5 minutes, of which the spec check of `signoff/tia.toml` took 588 s. In that run DRC took 42 s and LVS 10 s with the other checks running beside them, and 4 to 8 s and 1 s alone.
+
+While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Add `CONFIG=signoff/tia_headroom.toml` for the op bench. These runs are made outside CI and recorded in `doc/`:
+
+| Command | Record |
+|---|---|
+| `make offset200` | 200 offset samples at slow_cold (`doc/offset200.md`) |
+| `make crossings` | ac, step and loop on the extracted core and op on the schematic, at the crossings of the ranges (`doc/crossings.md`) |
+| `make wells` | ac, step and loop on the extracted core with the inner well junctions (`doc/well_junctions.md`) |
+| `make contributions` | the noise of every device, on the schematic (`doc/noise_contributions.md`) |
+| `make plots`, `make layout-png` | the datasheet's curves and the layout picture |
 
 ## Blocks
 
 | File | Block |
 |---|---|
-| `ip/ofcc.spice` | OFCC: class-AB translinear Y-to-X follower, cascoded Z mirrors with a quarter-size Z-copy leg, fixed Z capacitor, class-AB Z-to-W buffer |
-| `ip/tia_fb.spice` | feedback network: 2 kOhm (4 units) and 5 kOhm (10 units) rppd strings, a switch at the X end of each, Cc with its own switch |
+| `ip/ofcc.spice` | OFCC: class-AB translinear Y-to-X follower, cascoded Z mirrors with source degeneration and a quarter-size Z-copy leg, fixed Z capacitor with its zero resistor, class-AB Z-to-W buffer |
+| `ip/tia_fb.spice` | feedback network: 2 kOhm (4 units) and 5 kOhm (10 units) rppd strings, a switch at the X end of each, Cc with its zero resistor and switch |
 | `ip/tia_core.spice` | main and replica OFCC with their feedback networks, the drawn block |
 | `ip/bias.spice` | cascoded mirrors from iref for every OFCC current source, and vref from a replica of the follower stack |
-| `ip/tia_top.spice` | tia_core, bias and the replica's dummy capacitor |
+| `ip/tia_top.spice` | tia_core, bias, the replica's dummy capacitor, the W straps and the well junctions at X and W |
 | `layout/` | the script that draws tia_core, and the project's own LU.b check |
-| `bench/` | one ngspice deck per figure, the bench photodiode, the limiting stage and the front-end loads |
+| `bench/` | one ngspice deck per figure, the bench photodiode, the limiting stage, the front-end loads and the configurations run outside CI |
 | `measure/` | the measurement code that the decks' post scripts run, see `measure/README.md` |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | datasheet, design review, design failure notes, plots |
+| `doc/` | datasheet, design review, design failure notes, records of the outside-CI runs, plots |
 
 ## Layout
 
-`make layout` runs `layout/tia_core.py` through `klayout -zz -r`. The script places the kit's PCells, straps them by hand-written coordinates and writes `build/layout/tia_core.gds`. It stops if a PCell comes out at the wrong size, and it prints every well that is tied to a signal, whose sizes the well junctions in `ip/tia_top.spice` take (see `doc/well_junctions.md`). `signoff/tia_core.toml` holds the GDS to the kit's DRC deck and to LVS, and `signoff/tia.toml` simulates the extracted core in every bench. `signoff extract signoff/tia_core.toml tia_core` writes the extracted netlist to `build/extracted/tia_core.spice` in a few seconds.
+![Layout of tia_core](doc/layout.png)
 
-The core is 148.9 um wide and 81.1 um high. The main half is drawn on the left and the replica mirrors it on the right, except where the two halves share a common centroid:
+`make layout` runs `layout/tia_core.py` through `klayout -zz -r`. The script places the kit's PCells, straps them by hand-written coordinates and writes `build/layout/tia_core.gds`. It stops if a PCell comes out at the wrong size, and it prints every well that is tied to a signal, whose sizes the well junctions in `ip/tia_top.spice` take (see `doc/well_junctions.md`). `signoff extract signoff/tia_core.toml tia_core` writes the extracted netlist to `build/extracted/tia_core.spice` in a few seconds.
+
+The core is 148.9 um wide and 81.1 um high (12068 um2). The main half is drawn on the left and the replica mirrors it on the right, except where the two halves share a common centroid:
 
 - At the centre, the nmos followers and X outputs of both halves alternate finger by finger in one row with a dummy at each end. The pmos followers and X outputs sit above it in two cross-coupled quads of wells, so that in and xr carry the same well capacitance, and the X-stage pmos sources sit above the quads. The feedback switches are below the row.
 - Next to the centre is each half's Z column. The pmos Z mirror is level with the input row and the nmos Z mirror with the quads. Each has its input, Z and quarter Z-copy legs interdigitated between dummies, and its source resistors on its outer side. R_zf lies between the two mirrors, C_Zf over the pmos mirror and Cc over the nmos mirror, so the Z route stays within the column.
-- The W buffer is outermost, its nmos in one row and its pmos in three wells above (bp, W and vdd).
+- The W buffer is outermost, its nmos in one row with the Cc switch and its pmos in three wells above (bp, W and vdd). R_cc lies below the buffer, between the Cc plate and its switch.
 - The 28 rppd units of both halves' strings form one row at the bottom, symmetric about the centre, with a dummy at each end. Each string runs from one end of the row to the other with its jumpers alternately above and below, so the jumpers of the two strings are alike.
 
-Every device strip goes on Metal1 to a Metal2 track, Metal3 risers join the tracks, and Metal4 carries the supply rails and the bias buses. X, Z and the mirror gates dp and dn are drawn at the least width. Every N+ active area lies within 12.4 um of a substrate tie (`make latchup`).
-
-The extraction puts this wiring capacitance on the nodes that set the loops, summed over every capacitor of the extracted netlist at the node, to ground and to other nets (main and replica):
+Every device strip goes on Metal1 to a Metal2 track, Metal3 risers join the tracks, and Metal4 carries the supply rails and the bias buses. X, Z and the mirror gates dp and dn are drawn at the least width. The extraction puts this wiring capacitance on the nodes that set the loops, summed over every capacitor of the extracted netlist at the node, to ground and to other nets (main and replica, commit 75b6cea):
 
 | Node | Wiring (fF) |
 |---|---|
 | X (in, xr) | 33.5, 32.0 |
-| Z | 22.7, 21.9 |
+| Z | 22.4, 21.6 |
 | W (outn, outp) | 30.8, 30.7 |
 | dp | 18.3, 20.7 |
-| dn | 23.9, 25.0 |
+| dn | 23.9, 24.9 |
 
-The figures below come from the extracted core with the well junctions, at commit e9da90e, by `signoff sim signoff/tia.toml BENCH --corner C` (offset with `--samples 20`) and, for the crossing ss_bcs_hot, by `signoff sim bench/outside_ci.toml step loop --corner ss_bcs_hot`.
-
-| Row | Limit | slow_cold | slow_hot | fast_hot | ss_bcs_hot |
-|---|---|---|---|---|---|
-| ratio of 5 kOhm to 2 kOhm | 2.425 to 2.575 | | 2.497 | 2.496 | |
-| bandwidth, 2 kOhm (MHz) | at least 120 | | 133.3 | 230.3 | |
-| bandwidth, 5 kOhm (MHz) | at least 120 | | 132.4 | 228.1 | |
-| noise, 5 kOhm (nA rms) | at most 100 | | | 88.8 | |
-| settling to 1 %, 2 kOhm (ns) | at most 15 | | 4.73 | 5.27 | 6.06 |
-| settling to 1 %, 5 kOhm (ns) | at most 15 | | 4.82 | 5.08 | 5.88 |
-| overshoot, 2 kOhm (%) | at most 10 | | 0.75 | 8.48 | 8.27 |
-| overshoot, 5 kOhm (%) | at most 10 | | 0.26 | 7.22 | 8.77 |
-| worst phase margin (deg) | at least 45 | | 67.3 | 60.3 | 60.3 |
-| differential offset, worst of 20 (mV) | at most 40 | 20.8 | | | |
-
-The core alone (`signoff/tia_core.toml`, bench core) gives 132.4 MHz at slow_hot.
+The extraction holds no junction between an n-well and the substrate. The wells that are tied to X and W carry theirs as ddnwpsub diodes in tia_top, sized from the drawn wells, and those on the inner nodes np and bp are covered by `make wells` alone.
 
 ## Ports of tia_top
 
@@ -150,4 +155,10 @@ sel5k alone gives 5 kOhm and sel2k alone gives 2 kOhm. Both high give about 1.43
 
 ## Open items
 
-`signoff/pending` lists every figure not yet met and every part not yet built, with its reason. CI prints it at the end of every run.
+`signoff/pending` lists every figure not yet met and every part not yet built, with its reason, and CI prints it at the end of every run. Besides the model and its fault, it holds the two stretch rows that are missed, and three items where the sign-off or the kit cannot serve the design:
+
+- LU.b. The kit's deck passes an N+ area that only touches the ties grown by 20 um, so `layout/latchup.py` measures every point of N+ active outside NWell on the drawn core and fails unless none lies more than 20 um from a tie. It runs in `make check` and is tested on small drawn cases in `tests/test_latchup.py`. The worst point of the drawn core lies 12.35 um from a tie.
+- The n-well junctions, which the extraction leaves out (see Layout).
+- The label "schematic" that signoff gives the figures of the extracted core (see Results).
+
+The specification's wide-metal spacing rules (Metal1 to Metal5 and TopMetal2) are in the kit's KLayout deck, which the sign-off's DRC runs on the drawn core at every landing, so no second check is written for them.

@@ -1,6 +1,6 @@
 # OFCC transimpedance front end, datasheet
 
-The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. The figures of every specified row, at every corner, are in the results table of the README. They and the curves below come from the schematic, in the CI run of commit 0271f09.
+The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. The figures of every specified row, at every corner, are in the results table of the README, each marked by the netlist that made it. The rows of the specification and the curves below come from the extracted core of tia_core, with the bias block on the schematic, in the clean-clone CI run of commit 75b6cea.
 
 ## Operation
 
@@ -23,22 +23,30 @@ Feed 50 uA into `iref`. The bias block mirrors it into every OFCC current source
 
 ## Compensation
 
-The Z node of each OFCC carries a cap_cmim of 10.5 um square in series with a 1.7 kOhm rppd. The resistor puts a zero near 550 MHz (kit values of the rppd and cap_cmim at typical) that offsets the pole of the photodiode capacitance at X, which is what limits the damping of the 5 kOhm loop at fast_hot. In the 2 kOhm setting a further 240 fF (Cc) is switched onto Z, so both loops keep about the same margin. Because the resistors and capacitors move together with the passive corner, the zero stays near a fixed multiple of the crossover.
+The Z node of each OFCC carries a cap_cmim of 10.6 um square (170 fF) in series with a 1.67 kOhm rppd. The resistor puts a zero near 560 MHz (kit values of the rppd and cap_cmim at typical) that offsets the pole of the photodiode capacitance at X, which is what limits the damping of the 5 kOhm loop at fast_hot. In the 2 kOhm setting a further 200 fF (Cc) is switched onto Z through a 1.25 kOhm rppd, which gives Cc about the same zero, so both loops keep a similar margin on the extracted core (61.7 deg or more at every corner). Because the resistors and capacitors move together with the passive corner, the zeros stay near a fixed multiple of the crossover.
 
 ## Curves
 
-The transimpedance of `outp - outn` against frequency, at both settings and all four corners, from the ac bench on the schematic:
+The transimpedance of `outp - outn` against frequency, at both settings and all four corners, from the ac bench on the extracted core (CI run of commit 75b6cea):
 
 ![Transimpedance](transimpedance.png)
 
-The response of `outp - outn` to a 20 uA photocurrent step with 100 ps edges, from the step bench on the schematic:
+The response of `outp - outn` to a 20 uA photocurrent step with 100 ps edges, from the step bench on the extracted core (the same run):
 
 ![Step response](step.png)
 
+## Layout
+
+The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea:
+
+![Layout of tia_core](layout.png)
+
+Place the bias block near the core and keep vref, the bias lines and the W-to-string straps short. The core's ports are labelled on metal in its top cell.
+
 ## Crossings and mismatch
 
-The short benches were also run outside CI at five crossings of the ranges, with the results in `doc/crossings.md`. Every row holds there, after the pmos cascode line was changed for the crossing of fast MOS with wcs passives at -40 C. The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`.
+The short benches were also run outside CI at five crossings of the ranges, on the schematic and again on the extracted core, with the results in `doc/crossings.md`. Every row holds there on the extracted core. The 5 kOhm overshoot at ss MOS with bcs passives, 85 C and 3.0 V is the closest figure, 8.8 %, and 9.6 % with the n-well junctions of the inner nodes as well (`doc/well_junctions.md`). The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`, on the schematic before the core was drawn.
 
 ## Limits of this version
 
-Every figure is from the schematic, with junction areas from the kit's models and estimated wire loads. The core is not drawn yet, so no figure is extracted, and the model of the OFCC is not built. Both are listed in `signoff/pending`. The version has no DC photocurrent cancellation and no signal-strength output.
+The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The model of the OFCC is not built, and the stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners. All of these are listed in `signoff/pending`. The version has no DC photocurrent cancellation and no signal-strength output.

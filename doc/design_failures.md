@@ -72,3 +72,9 @@ These were met once the inner well junctions (np and bp) were attached to the ex
 | overshoot_2k of 9.08 % at fast_hot with every well junction, against the architecture's margin of 8.5 % (8.48 % with the port junctions alone) | Extraction loaded Z and the mirror gates, and the 2 kOhm loop became the least damped one (59.8 deg against 61.2 deg at 5 kOhm), because Cc sat on Z without the zero that R_zf gives C_Zf, as the review of the compensation zero (Z1) had expected. | An rppd in series with Cc, R_cc Cc near R_zf C_Zf with the switch. |
 | bw_2k fell from 133.3 to 120.4 MHz at slow_hot with 1 kOhm in series with the 240 fF Cc | With its own zero the 2 kOhm loop was over-damped at the slow corners (a first-order roll-off, -0.84 dB at 60 MHz). | Cc cut to 200 fF (11.5 um) and R_cc set to 1.25 kOhm (4.8 um): 139 MHz at slow_hot and 7.3 % at fast_hot with every junction. |
 | bw_5k of 131.4 MHz at slow_hot once R_cc was drawn, against the margin of 132 MHz | In the 5 kOhm setting the switch is open, and Z still sees Cc in series with the parasitics of its plate, R_cc and the switch drain, about 1 MHz worth. | C_Zf from 10.65 to 10.6 um and R_zf from 6.32 to 6.38 um, so the zero stays put: 132.9 MHz. At 10.5 um the crossing ss_bcs_hot reached 10.1 % overshoot with every junction, so 10.6 um is the least C_Zf that keeps that crossing under 10 %. |
+
+## Sign-off of the extracted core
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The planted switch fault was not caught in the clean-clone CI run of commit 75b6cea (no item of spec:ratio went from pass to fail), so `signoff/tia.toml` ended SIGNOFF FAIL | The patch swapped the switch sizes in `ip/tia_fb.spice` only, while the benches of `signoff/tia.toml` simulate the core extracted from the GDS, which the patch left as it was. | The patch makes the same slip in `layout/tia_core.py` as well, so LVS still matches, and the fault redraws the GDS in its copy. The ratio falls to 2.175 at tt and slow_cold, and the fault is caught. |
