@@ -30,7 +30,7 @@ A photocurrent into `in` raises `outp - outn` by the transimpedance. Both output
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 75b6cea (`bash .ci/run` with an empty HOME), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the schematic bias block in every bench. The circuit, the layout and the benches have not changed since. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner. The column "netlist" says what each figure was simulated on.
+The figures below come from the clean-clone CI run of commit 121e28d (`bash .ci/run` with an empty HOME, exit 0), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the schematic bias block in every bench. The CI run of commit 75b6cea, on the same circuit and layout, gave the same figures to every printed digit. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner. The column "netlist" says what each figure was simulated on.
 
 | Row | Limit | Netlist | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The figures below come from the clean-clone CI run of commit 75b6cea (`bash .ci/
 | least V_DS - V_DS,sat, project row (mV) | at least 100 | schematic | 178 | 161 | 118 | 124 |
 | model bandwidth error (%) | at most 10 | not built | | | | |
 
-Figures in bold miss a stretch row, which gates nothing. Both stretch rows are listed in `signoff/pending` with the model row, which is not built yet. The specification asks for supply rejection, offset and power on the schematic. They are taken here on the extracted core, which holds those rows to the same limits. The core alone is bench core of `signoff/tia_core.toml`, and the headroom row is judged in `signoff/tia_headroom.toml` on the schematic, because its bench probes devices by name. In that run `signoff/tia.toml` ended SIGNOFF FAIL, because the planted switch fault still patched only the schematic. The fault now patches the layout script as well, so that the extracted core carries it, and `signoff run signoff/tia.toml --only faults` catches it (852 s, with the clean run beside it). The other two configurations ended SIGNOFF PASS.
+Figures in bold miss a stretch row, which gates nothing. Both stretch rows are listed in `signoff/pending` with the model row, which is not built yet. The specification asks for supply rejection, offset and power on the schematic. They are taken here on the extracted core, which holds those rows to the same limits. The core alone is bench core of `signoff/tia_core.toml`, and the headroom row is judged in `signoff/tia_headroom.toml` on the schematic, because its bench probes devices by name. In that run `signoff/tia.toml` ended SIGNOFF OPEN, with model_bw as its only open item, and both planted faults were caught. `signoff/tia_core.toml` (DRC, LVS, the core's row and the layout fault) and `signoff/tia_headroom.toml` ended SIGNOFF PASS.
 
 signoff prints "met on the schematic" beside every row of `signoff/tia.toml`, because the bias block has no layout. Each run's `cells.spice` holds tia_core as Magic extracted it, and `signoff/pending` lists the label as a tool item.
 
@@ -86,7 +86,7 @@ make check
 | `signoff/tia_core.toml` | analog | DRC and LVS of the drawn core, its 5 kOhm bandwidth extracted, and the planted layout fault |
 | `signoff/tia_headroom.toml` | models | the project's headroom row on the schematic |
 
-`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit 75b6cea took 12.5 minutes, of which the spec check of `signoff/tia.toml` took 588 s. In that run DRC took 42 s and LVS 10 s with the other checks running beside them, and 4 to 8 s and 1 s alone.
+`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit 121e28d took 11.2 minutes, of which the spec check of `signoff/tia.toml` took 582 s. DRC of the core took 9 s and LVS 2 s in that run.
 
 While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Add `CONFIG=signoff/tia_headroom.toml` for the op bench. These runs are made outside CI and recorded in `doc/`:
 

@@ -1,6 +1,6 @@
 # OFCC transimpedance front end, datasheet
 
-The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. The figures of every specified row, at every corner, are in the results table of the README, each marked by the netlist that made it. The rows of the specification and the curves below come from the extracted core of tia_core, with the bias block on the schematic, in the clean-clone CI run of commit 75b6cea.
+The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. The figures of every specified row, at every corner, are in the results table of the README, each marked by the netlist that made it. The rows of the specification and the curves below come from the extracted core of tia_core, with the bias block on the schematic, in the clean-clone CI runs of commits 75b6cea and 121e28d, which gave the same figures.
 
 ## Operation
 
