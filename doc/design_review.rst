@@ -85,8 +85,9 @@ architecture. A covering run that does not exist yet is listed in ``signoff/pend
      - minor
      - psrr is an AC run, the function bench runs the pattern once per setting, the longest run stays
        within 10 minutes a corner.
-     - the CI run's own timing (the spec check took 88 s on 8 cores in the clean-clone CI run of commit
-       90b5bc8)
+     - the CI run's own timing (the spec check took 88 s on the schematic in the clean-clone CI run of
+       commit 90b5bc8, and 582 s on the extracted core in that of commit 121e28d, whose whole run took
+       11.2 minutes, on 8 cores)
 
 Compensation zero on Z
 ----------------------
