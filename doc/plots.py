@@ -68,6 +68,55 @@ def step(run, output, view):
     panels(run, "step", "tran", trace, frame, "Step response", output, view)
 
 
+def single(run, bench, kind, trace, frame, title, output, view):
+    figure, axis = plt.subplots(figsize=(5.6, 3.6))
+    for corner in CORNERS:
+        path = run / bench / corner / f"{bench}.raw"
+        for plot in analyses(path, kind):
+            trace(axis, plot, corner)
+    frame(axis)
+    axis.legend(fontsize=8)
+    axis.set_title(f"{title}, {view}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"plots: wrote {output}")
+
+
+def noise_density(run, output, view):
+    def trace(axis, plot, corner):
+        axis.loglog(plot.scale, np.abs(plot["inoise_spectrum"]) * 1e12, label=f"{corner}, 5kOhm")
+
+    def frame(axis):
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylabel("input noise (pA/rtHz)")
+        axis.set_xlim(1e3, 1e9)
+        axis.grid(True, which="both", alpha=0.3)
+
+    single(run, "noise", "noise", trace, frame, "Input-referred noise density", output, view)
+
+
+def supply_rejection(run, output, view):
+    def frame(axis):
+        axis.set_xlabel("ripple frequency on vdd (Hz)")
+        axis.set_ylabel("rejection (dB, 1 V on vdd to outp - outn)")
+        axis.set_xlim(1e5, 1e9)
+        axis.grid(True, which="both", alpha=0.3)
+
+    figure, axis = plt.subplots(figsize=(5.6, 3.6))
+    for corner in CORNERS:
+        plots = raw.read(run / "psrr" / corner / "psrr.raw")
+        for operating, analysis in zip(plots[0::2], plots[1::2]):
+            setting = "2k" if np.real(operating["v(sel2k)"][0]) > 1 else "5k"
+            axis.semilogx(analysis.scale, -20 * np.log10(np.abs(analysis["v(outp)"] - analysis["v(outn)"])),
+                          label=f"{corner}, {setting}Ohm", linestyle="-" if setting == "2k" else "--")
+    frame(axis)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title(f"Supply rejection, {view}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/tia/spec", help="spec folder of a run")
@@ -77,6 +126,8 @@ def main():
     run, output = Path(options.run), Path(options.output)
     transimpedance(run, output / "transimpedance.png", options.view)
     step(run, output / "step.png", options.view)
+    noise_density(run, output / "noise_density.png", options.view)
+    supply_rejection(run, output / "supply_rejection.png", options.view)
 
 
 if __name__ == "__main__":

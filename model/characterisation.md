@@ -16,7 +16,7 @@ The servo is a large inductor from W (outn) to X (in), so at DC the OFCC follows
 | frequency | list | frequencies of every small-signal response (Hz), rising |
 | ccen0, ccen1 | object | responses of the OFCC with Cc disabled and enabled, keys below |
 | network2k, network5k | object | responses of the feedback network with that switch on, keys below |
-| noise | object | noise densities with Cc disabled, keys below |
+| noise | object | noise densities with Cc disabled and both switches open, keys below |
 | fixture | object | `c_pd` (F) and `r_pd` (Ohm) of the bench photodiode, `c_dummy_wire` (F) |
 
 A response is an object `{"re": [...], "im": [...]}` of the same length as its frequency list. A current is counted positive when it flows into the node that names it.
@@ -53,3 +53,4 @@ The setting's switch is on and the other is off. Cc is enabled for 2k and disabl
 | vz_open | V/rtHz | at Z, X open |
 | vz_short | V/rtHz | at Z, X at AC ground |
 | vx_open | V/rtHz | at X, X open |
+| vref | V/rtHz | at Y, the noise of the shared reference, common to both halves |
