@@ -42,7 +42,7 @@ def validate(data, source="characterisation"):
         raise ModelError(f"{source}: the top level is not a JSON object")
     result = {"source": source}
 
-    # header
+    # check the header
     result["format"] = checker.get(data, "format")
     if result["format"] != FORMAT:
         raise ModelError(f"{source}: format is {result['format']!r}, expected {FORMAT!r}")
@@ -63,7 +63,7 @@ def validate(data, source="characterisation"):
     result["fixture"] = {key: checker.number(fixture, key, "fixture", positive=True)
                          for key in FIXTURE_KEYS}
 
-    # small-signal responses
+    # convert the small-signal responses
     frequency = checker.axis(data, "frequency")
     result["frequency"] = frequency
     for name, keys in [(state, OFCC_RESPONSES) for state in STATES] + \
@@ -72,7 +72,7 @@ def validate(data, source="characterisation"):
         result[name] = {key: checker.response(group, key, name, frequency.size)
                         for key in keys}
 
-    # noise densities
+    # check the noise densities
     noise = checker.obj(data, "noise")
     noise_frequency = checker.axis(noise, "frequency", "noise")
     result["noise"] = {"frequency": noise_frequency}

@@ -8,14 +8,15 @@ from scipy.optimize import least_squares
 from . import ModelError
 from .charfile import validate
 from .network import Network
-from .ofcc import (Noise, Ofcc, alpha, laplace, one_pole, rc_branch, w_port_admittance,
+from .ofcc import (Noise, Ofcc, laplace, one_pole, rc_branch, w_port_admittance,
                    x_port_admittance, z_node_admittance, zc_port_admittance)
 
 # The one-pole forms hold below this frequency, and the lumped pi below the second.
 FIT_BAND_HZ = 3e9
 PI_BAND_HZ = 1e9
 
-# Below this share of Y_Z the Cc branch drowns in the rounding of the two Z admittances.
+# Differences of two admittances are fitted only where they reach this share of the
+# admittances, because below it they drown in the rounding of the simulator.
 DIFFERENCE_FLOOR = 1e-3
 
 MINIMUM_POINTS = 4
@@ -92,12 +93,12 @@ def fit(characterisation):
     data = validate(characterisation, characterisation.get("source", "characterisation"))
     fitter = _Fitter(data)
 
-    # OFCC in both Cc states
+    # fit the OFCC in both Cc states
     ccen0 = fitter.ofcc("ccen0")
-    ccen1 = fitter.ofcc("ccen1", reference=ccen0)
+    ccen1 = fitter.ofcc("ccen1")
     ccen0.c_c, ccen0.r_cc = ccen1.c_c, ccen1.r_cc
 
-    # feedback networks
+    # fit the feedback networks
     network2k = fitter.network("network2k", "ccen1")
     network5k = fitter.network("network5k", "ccen0")
 
@@ -127,22 +128,22 @@ class _Fitter:
                              f"points in its band, it needs {MINIMUM_POINTS}")
         return inside
 
-    def ofcc(self, state, reference=None):
+    def ofcc(self, state):
         responses = self.data[state]
         s = self.s
         inside = self.band(state, FIT_BAND_HZ)
         values = {"cc_enabled": state == "ccen1"}
 
-        # X port
+        # fit the X port
         y_x = 1 / responses["x_from_ix"]
         values.update(self.admittance(f"{state}.x_port", x_port_admittance, y_x, inside,
                                       ("r_x", "c_x")))
         r_x, c_x = values["r_x"], values["c_x"]
 
-        # Z node, with the Cc branch taken from the difference to ccen0
+        # fit the Z node, its Cc branch from the difference to ccen0
         y_z = 1 / responses["z_from_iz"]
         fixed = {}
-        if reference is not None:
+        if state == "ccen1":
             difference = y_z - 1 / self.data["ccen0"]["z_from_iz"]
             wide = self.band(f"{state}.cc_branch", FIT_BAND_HZ,
                              np.abs(difference) >= DIFFERENCE_FLOOR * np.abs(y_z))
@@ -151,14 +152,14 @@ class _Fitter:
         values.setdefault("c_c", 0.0)
         values.setdefault("r_cc", 0.0)
 
-        # mirror and input pair
+        # fit the mirror and input pair
         measured = -(responses["z_from_ix"] / responses["x_from_ix"]) * r_x / \
             responses["z_from_iz"]
         values.update(self.one_pole(f"{state}.alpha", measured, inside, ("alpha0", "f_alpha")))
         measured = responses["x_from_vy"] * (1 + s * r_x * c_x)
         values.update(self.one_pole(f"{state}.beta", measured, inside, ("beta0", "f_beta")))
 
-        # W buffer
+        # fit the W buffer
         y_w = 1 / responses["w_from_iw"]
         values.update(self.admittance(f"{state}.w_port", w_port_admittance, y_w, inside,
                                       ("r_w", "c_w")))
@@ -166,7 +167,7 @@ class _Fitter:
             (1 + s * values["r_w"] * values["c_w"])
         values.update(self.one_pole(f"{state}.a_b", measured, inside, ("a_b0", "f_b")))
 
-        # Z copy
+        # fit the Z copy
         measured = responses["zc_from_ix"] * r_x / responses["x_from_ix"]
         values.update(self.one_pole(f"{state}.alpha_c", measured, inside, ("alpha_c0", "f_c")))
         values.update(self.admittance(f"{state}.zc_port", zc_port_admittance, responses["yzc"],
@@ -179,22 +180,25 @@ class _Fitter:
         inside = self.band(name, PI_BAND_HZ)
         through = responses["x_from_vfb"]
 
-        # series conductance, whose sign is that of the current into X
+        # take the series conductance, positive into X
         conductance = through[0].real
         if conductance <= 0:
             raise ModelError(f"{self.source}: {name}.x_from_vfb is {conductance:g} S at "
-                             f"{self.frequency[0]:g} Hz; the network must deliver a positive "
-                             f"current into X")
+                             f"{self.frequency[0]:g} Hz, but the network must deliver a "
+                             f"positive current into X")
         self.residuals[f"{name}.r_f"] = _relative_rms(conductance + 0 * s, through, inside)
 
-        # shunt capacitances at each end
-        shunt_w = responses["y_fb"] - through
-        shunt_x = responses["yx_on"] - self.data[state]["yx"] - through
-        c_fw = self.fit(f"{name}.c_fw", _capacitor, shunt_w, inside,
-                        [{"c": _capacitance(shunt_w, s, inside)}], signed=("c",))["c"]
-        c_fx = self.fit(f"{name}.c_fx", _capacitor, shunt_x, inside,
-                        [{"c": _capacitance(shunt_x, s, inside)}], signed=("c",))["c"]
-        return Network(r_f=1 / conductance, c_fw=c_fw, c_fx=c_fx)
+        # fit the shunt capacitances
+        shunts = {"c_fw": (responses["y_fb"] - through, responses["y_fb"]),
+                  "c_fx": (responses["yx_on"] - self.data[state]["yx"] - through,
+                           responses["yx_on"])}
+        values = {"r_f": 1 / conductance}
+        for key, (shunt, whole) in shunts.items():
+            wide = self.band(f"{name}.{key}", PI_BAND_HZ,
+                             np.abs(shunt) >= DIFFERENCE_FLOOR * np.abs(whole))
+            values[key] = self.fit(f"{name}.{key}", _capacitor, shunt, wide,
+                                   [{"c": _capacitance(shunt, s, wide)}], signed=("c",))["c"]
+        return Network(**values)
 
     def noise(self, ofcc):
         """Split the three measured densities into e_n, i_nx and i_nz at every frequency."""
@@ -207,8 +211,7 @@ class _Fitter:
         beta_square = np.abs(ofcc.beta(s)) ** 2
         division = np.abs(1 + s * ofcc.r_x * ofcc.c_x) ** 2
 
-        # rows in A^2: Z with X open, Z with X shorted, X open over R_X^2
-        # unknowns: i_nz^2, i_nx^2, e_n^2 / R_X^2
+        # solve for i_nz^2, i_nx^2 and e_n^2 / R_X^2, every row in A^2
         ones, zeros = np.ones_like(omega), np.zeros_like(omega)
         matrix = np.stack([
             np.stack([ones, alpha_square / division,
@@ -227,7 +230,7 @@ class _Fitter:
         return Noise(frequency=frequency, i_nz=np.sqrt(squares[:, 0]),
                      i_nx=np.sqrt(squares[:, 1]), e_n=np.sqrt(squares[:, 2]), clamped=clamped)
 
-    # fit forms
+    # Fit forms
 
     def admittance(self, name, function, measured, inside, names):
         resistance, capacitance = names

@@ -65,23 +65,23 @@ def assemble(ofcc, network, c_in, g_in, loop_broken=False):
     c = np.zeros((SIZE, SIZE))
     g_f = 1 / network.r_f
 
-    # X node, currents leaving X
+    # sum the currents leaving X
     g[X, PAIR] = 1.0
     g[X, X] = g_in + g_f
     g[X, W] = -g_f
     c[X, X] = ofcc.c_x + network.c_fx + c_in
 
-    # X pair, I_p - V_X / R_X = -beta V_Y / R_X
+    # set the X pair current
     g[PAIR, PAIR] = 1.0
     g[PAIR, X] = -1 / ofcc.r_x
 
-    # mirror state, a (1 + s tau) = alpha0 I_p
+    # add the mirror pole
     g[MIRROR, MIRROR] = 1.0
     c[MIRROR, MIRROR] = _tau(ofcc.f_alpha)
     if not loop_broken:
         g[MIRROR, PAIR] = -ofcc.alpha0
 
-    # Z node, the mirror current a leaves Z
+    # sum the currents leaving Z
     g[Z, Z] = 1 / ofcc.r_z
     c[Z, Z] = ofcc.c_z
     g[Z, MIRROR] = 1.0
@@ -91,12 +91,12 @@ def assemble(ofcc, network, c_in, g_in, loop_broken=False):
     else:
         g[CC, CC] = 1.0
 
-    # buffer state, b (1 + s tau) = A_B0 V_Z
+    # add the buffer pole
     g[BUFFER, BUFFER] = 1.0
     c[BUFFER, BUFFER] = _tau(ofcc.f_b)
     g[BUFFER, Z] = -ofcc.a_b0
 
-    # W node times R_W, so that R_W = 0 is an ideal buffer
+    # Scale the W row by R_W, so that R_W = 0 is an ideal buffer.
     g[W, W] = 1 + ofcc.r_w * g_f
     g[W, X] = -ofcc.r_w * g_f
     g[W, BUFFER] = -1.0
@@ -295,7 +295,7 @@ def _half_noise(half, noise, frequency, temperature, g_pd):
     s = laplace(frequency)
     thermal = 4 * BOLTZMANN * temperature
 
-    # columns: signal, e_n, i_nx, i_nz, network, leakage
+    # drive the signal, e_n, i_nx, i_nz, network and leakage in turn
     rhs = np.zeros((SIZE, 6, frequency.size), dtype=complex)
     rhs[X, 0] = 1.0
     rhs[PAIR, 1] = -ofcc.beta(s) / ofcc.r_x

@@ -61,11 +61,6 @@ def zc_port_admittance(s, r_zc, c_zc):
     return 1 / r_zc + s * c_zc
 
 
-def x_pair_current(v_x, v_y, s, r_x, beta0, f_beta):
-    """I_p = (V_X - beta V_Y) / R_X, the current into the X pair."""
-    return (v_x - beta(s, beta0, f_beta) * v_y) / r_x
-
-
 def log_interpolate(frequency, table_frequency, values, name):
     """Interpolate a positive table linearly in log f and log value."""
     frequency = np.asarray(frequency, dtype=float)
@@ -166,7 +161,7 @@ def _from_dict(cls, values):
 
 
 def _checked(value, name):
-    if isinstance(value, (bool, np.ndarray)):
+    if isinstance(value, (bool, int, np.ndarray)):
         return value
     value = float(value)
     if np.isnan(value):
