@@ -6,7 +6,7 @@ class ModelError(Exception):
 
 
 from .charfile import read_characterisation  # noqa: E402
-from .fit import Parameters, fit  # noqa: E402
+from .fitting import Parameters, fit  # noqa: E402
 from .loop import (bandwidth, input_noise, input_noise_density, loop_gain,  # noqa: E402
                    overshoot_pct, phase_margin, ratio, step, transimpedance)
 

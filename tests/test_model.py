@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import model
-from model.fit import Parameters
+from model import Parameters
 from model.loop import BOLTZMANN
 from model.network import network_of
 

@@ -51,7 +51,7 @@ Every relation of the OFCC is a function in `ofcc.py`, and both Cc states carry 
 
 ## Fits
 
-Each fit is a least-squares fit of the complex relative error, weighted evenly in log f, from starting values that the low- and high-frequency asymptotes give. A fit with an RC branch is started from several corner frequencies, and the best result is kept. One-pole relations are fitted up to `FIT_BAND_HZ` (3 GHz) and the feedback pi up to `PI_BAND_HZ` (1 GHz). A fit that stops without converging raises `ModelError`, and every fit reports its rms relative residual over its band. A large residual means the one-pole form does not hold, which you should read before you trust a figure that depends on it.
+The fits are in `fitting.py`. Each is a least-squares fit of the complex relative error, weighted evenly in log f, from starting values that the low- and high-frequency asymptotes give. A fit with an RC branch is started from several corner frequencies, and the best result is kept. One-pole relations are fitted up to `FIT_BAND_HZ` (3 GHz) and the feedback pi up to `PI_BAND_HZ` (1 GHz). A fit that stops without converging raises `ModelError`, and every fit reports its rms relative residual over its band. A large residual means the one-pole form does not hold, which you should read before you trust a figure that depends on it.
 
 The Cc branch is fitted to the difference of the Z admittances of ccen1 and ccen0, over the frequencies where that difference is at least 1e-3 of Y_Z. The rest of the ccen1 Z node is then fitted on its own data with the Cc branch held. Cc and R_cc are not fitted on ccen1 alone, because the Cc branch and the C_Zf branch have nearly the same time constant and cannot be told apart in one response.
 
