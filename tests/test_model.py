@@ -163,6 +163,16 @@ def test_front_end_figures_are_plausible(fitted):
     assert model.ratio(fitted) == pytest.approx(5.4 / 2.3, rel=0.05)
 
 
+@pytest.mark.parametrize("setting", ["2k", "5k", "both"])
+def test_fitted_step_settles_to_dc(fitted, setting):
+    amplitude = 20e-6
+    dc = model.transimpedance(fitted, setting, [1e3])[0].real
+    response = model.step(fitted, setting, np.linspace(0, 50e-9, 2001), amplitude)
+    print(f"{setting}: {response[-1] * 1e3:.4f} mV after 50 ns, {amplitude * dc * 1e3:.4f} mV at DC")
+    assert response[0] == pytest.approx(0.0, abs=1e-9)
+    assert response[-1] == pytest.approx(amplitude * dc, rel=1e-3)
+
+
 def test_unknown_setting_fails(fitted):
     with pytest.raises(model.ModelError, match="unknown setting '10k'"):
         model.transimpedance(fitted, "10k", [1e6])
