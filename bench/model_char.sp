@@ -126,9 +126,6 @@ write model_char.raw onoise_spectrum
 noise v(in) ix dec 20 1k 1G
 setplot previous
 write model_char.raw onoise_spectrum
-noise v(xdut.vref) ix dec 20 1k 1G
-setplot previous
-write model_char.raw onoise_spectrum
 alterparam cxbig = 1
 reset
 noise v(xdut.xcore.zm) ix dec 20 1k 1G

@@ -36,7 +36,7 @@ OFCC_VECTORS = [
 ]
 NETWORK_PLOTS = [("y_fb", "x_from_vfb"), ("yx_on",)]
 NETWORK_VECTORS = [("i(vfb)", "i(vxdrv)"), ("i(vxdrv)",)]
-NOISE_KEYS = ("vz_open", "vx_open", "vref", "vz_short")
+NOISE_KEYS = ("vz_open", "vx_open", "vz_short")
 
 # ngspice counts a source's current from its + node through the source, so a current
 # into the driven node is the negative of the source's current
@@ -88,10 +88,15 @@ def char_top(source, target):
 def compose(deck, folder, header, netlist, local=()):
     """Write a deck into the run folder with the corner's header and cells ahead of its own lines."""
     lines = Path(deck).read_text().splitlines()
+    corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         words = line.split()
-        if words[:1] == [".include"]:
+        if words[:1] == [".control"]:
+            # state the corner's parameters again after the deck's own defaults
+            out.extend(corner)
+            out.append(line)
+        elif words[:1] == [".include"]:
             name = Path(words[1]).name
             if name in local:
                 path = Path(folder) / name

@@ -15,6 +15,14 @@ from .ofcc import (Noise, Ofcc, laplace, one_pole, rc_branch, w_port_admittance,
 FIT_BAND_HZ = 3e9
 PI_BAND_HZ = 1e9
 
+# The one-pole gains are fitted where they set the closed loop, from a quarter of its
+# bandwidth to three times it, because beyond that the mirror's second pole bends a one-pole
+# fit away from the crossover. A first fit over a fixed band gives the bandwidth. The port
+# RCs keep the whole band, so C_X and C_W stay the nodes' own capacitances.
+FIRST_LOOP_BAND_HZ = (10e6, 1e9)
+LOOP_BAND_SHARE = (0.25, 3.0)
+LOOP_SETTING = {"ccen0": "5k", "ccen1": "2k"}
+
 # Differences of two admittances are fitted only where they reach this share of the
 # admittances, because below it they drown in the rounding of the simulator.
 DIFFERENCE_FLOOR = 1e-3
@@ -90,12 +98,23 @@ class Parameters:
 
 def fit(characterisation):
     """Fit every model parameter to a characterisation dict."""
+    from .loop import bandwidth
+
     data = validate(characterisation, characterisation.get("source", "characterisation"))
+
+    # fit once over a fixed band, then again around each setting's bandwidth
+    first = _fit(data, {state: FIRST_LOOP_BAND_HZ for state in LOOP_SETTING})
+    bands = {state: tuple(share * bandwidth(first, setting) for share in LOOP_BAND_SHARE)
+             for state, setting in LOOP_SETTING.items()}
+    return _fit(data, bands)
+
+
+def _fit(data, bands):
     fitter = _Fitter(data)
 
     # fit the OFCC in both Cc states
-    ccen0 = fitter.ofcc("ccen0")
-    ccen1 = fitter.ofcc("ccen1")
+    ccen0 = fitter.ofcc("ccen0", bands["ccen0"])
+    ccen1 = fitter.ofcc("ccen1", bands["ccen1"])
     ccen0.c_c, ccen0.r_cc = ccen1.c_c, ccen1.r_cc
 
     # fit the feedback networks
@@ -128,10 +147,11 @@ class _Fitter:
                              f"points in its band, it needs {MINIMUM_POINTS}")
         return inside
 
-    def ofcc(self, state):
+    def ofcc(self, state, loop_band):
         responses = self.data[state]
         s = self.s
         inside = self.band(state, FIT_BAND_HZ)
+        loop = self.band(f"{state} loop", loop_band[1], self.frequency >= loop_band[0])
         values = {"cc_enabled": state == "ccen1"}
 
         # fit the X port
@@ -155,9 +175,9 @@ class _Fitter:
         # fit the mirror and input pair
         measured = -(responses["z_from_ix"] / responses["x_from_ix"]) * r_x / \
             responses["z_from_iz"]
-        values.update(self.one_pole(f"{state}.alpha", measured, inside, ("alpha0", "f_alpha")))
+        values.update(self.one_pole(f"{state}.alpha", measured, loop, ("alpha0", "f_alpha")))
         measured = responses["x_from_vy"] * (1 + s * r_x * c_x)
-        values.update(self.one_pole(f"{state}.beta", measured, inside, ("beta0", "f_beta")))
+        values.update(self.one_pole(f"{state}.beta", measured, loop, ("beta0", "f_beta")))
 
         # fit the W buffer
         y_w = 1 / responses["w_from_iw"]
@@ -165,11 +185,11 @@ class _Fitter:
                                       ("r_w", "c_w")))
         measured = responses["w_from_iz"] / responses["z_from_iz"] * \
             (1 + s * values["r_w"] * values["c_w"])
-        values.update(self.one_pole(f"{state}.a_b", measured, inside, ("a_b0", "f_b")))
+        values.update(self.one_pole(f"{state}.a_b", measured, loop, ("a_b0", "f_b")))
 
         # fit the Z copy
         measured = responses["zc_from_ix"] * r_x / responses["x_from_ix"]
-        values.update(self.one_pole(f"{state}.alpha_c", measured, inside, ("alpha_c0", "f_c")))
+        values.update(self.one_pole(f"{state}.alpha_c", measured, loop, ("alpha_c0", "f_c")))
         values.update(self.admittance(f"{state}.zc_port", zc_port_admittance, responses["yzc"],
                                       inside, ("r_zc", "c_zc")))
         return Ofcc(**values)

@@ -51,7 +51,7 @@ Every relation of the OFCC is a function in `ofcc.py`, and both Cc states carry 
 
 ## Fits
 
-The fits are in `fitting.py`. Each is a least-squares fit of the complex relative error, weighted evenly in log f, from starting values that the low- and high-frequency asymptotes give. A fit with an RC branch is started from several corner frequencies, and the best result is kept. One-pole relations are fitted up to `FIT_BAND_HZ` (3 GHz) and the feedback pi up to `PI_BAND_HZ` (1 GHz). A fit that stops without converging raises `ModelError`, and every fit reports its rms relative residual over its band. A large residual means the one-pole form does not hold, which you should read before you trust a figure that depends on it.
+The fits are in `fitting.py`. Each is a least-squares fit of the complex relative error, weighted evenly in log f, from starting values that the low- and high-frequency asymptotes give. A fit with an RC branch is started from several corner frequencies, and the best result is kept. The port RCs and the Z node are fitted up to `FIT_BAND_HZ` (3 GHz) and the feedback pi up to `PI_BAND_HZ` (1 GHz). The one-pole gains (alpha, beta, A_B and the Z-copy gain) are fitted from a quarter to three times the closed-loop bandwidth of their setting (`LOOP_BAND_SHARE`), Cc off with 5 kOhm and Cc on with 2 kOhm. That bandwidth comes from a first fit of the gains over 10 MHz to 1 GHz. Over a wider band the mirror's second pole and its peaking near 100 MHz pull a one-pole fit away from the crossover, and the bandwidth error then varies from corner to corner by up to 12 %. A fit that stops without converging raises `ModelError`, and every fit reports its rms relative residual over its band. A large residual means the one-pole form does not hold, which you should read before you trust a figure that depends on it.
 
 The Cc branch is fitted to the difference of the Z admittances of ccen1 and ccen0, over the frequencies where that difference is at least 1e-3 of Y_Z. The rest of the ccen1 Z node is then fitted on its own data with the Cc branch held. Cc and R_cc are not fitted on ccen1 alone, because the Cc branch and the C_Zf branch have nearly the same time constant and cannot be told apart in one response.
 
@@ -105,4 +105,4 @@ Run the script again after you change the model relations or the chosen paramete
 
 ## Limitations
 
-The model is linear and holds only near the operating point of the characterisation, so slewing, clipping and distortion are outside it. Every relation is one-pole up to its fit band, and poles above it are left out. The feedback string is a single pi section, so its distributed delay and the capacitive part of its series admittance are ignored. The Cc branch is taken as the only difference between the Z nodes of the two Cc states. The noise of the W buffer, of the Z-copy output and of the Cc branch resistor is not modelled, and the ccen0 noise densities are used for both Cc states. The replica half adds noise only, and its signal path is not modelled.
+The model is linear and holds only near the operating point of the characterisation, so slewing, clipping and distortion are outside it. Every relation is one-pole up to its fit band, and poles above it are left out. The feedback string is a single pi section, so its distributed delay and the capacitive part of its series admittance are ignored. The Cc branch is taken as the only difference between the Z nodes of the two Cc states. The noise of the W buffer, of the Z-copy output and of the Cc branch resistor is not modelled, and the ccen0 noise densities are used for both Cc states. The replica half adds noise only, and its signal path is not modelled. The noise of vref is part of each half's e_n and is counted in both halves as if it were independent, although it is common to them and cancels in the differential output.

@@ -53,4 +53,3 @@ The setting's switch is on and the other is off. Cc is enabled for 2k and disabl
 | vz_open | V/rtHz | at Z, X open |
 | vz_short | V/rtHz | at Z, X at AC ground |
 | vx_open | V/rtHz | at X, X open |
-| vref | V/rtHz | at Y, the noise of the shared reference, common to both halves |
