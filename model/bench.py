@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -83,6 +84,21 @@ def char_top(source, target):
         raise BenchError(f"{source}: cannot find {', '.join(missing)} to rewrite")
     Path(target).write_text("* tia_top for the model bench, written by model/bench.py from ip/tia_top.spice\n"
                             + "\n".join(out) + "\n")
+
+
+def check_probes(netlist, names=("zm",)):
+    """Fail unless tia_core keeps the inner nets that the fixture drives by name."""
+    text = Path(netlist).read_text()
+    start = re.search(r"^\.subckt\s+tia_core\b", text, re.MULTILINE | re.IGNORECASE)
+    if start is None:
+        raise BenchError(f"{netlist} holds no tia_core")
+    end = re.search(r"^\.ends\b", text[start.end():], re.MULTILINE | re.IGNORECASE)
+    body = text[start.end():start.end() + (end.start() if end else len(text))]
+    for name in names:
+        if not re.search(rf"(?<![\w.]){re.escape(name)}(?![\w.])", body):
+            raise BenchError(f"tia_core in {netlist} has no net {name}, so the fixture would drive "
+                             f"a floating node; an extraction without the schematic's net names "
+                             f"cannot be characterised")
 
 
 def compose(deck, folder, header, netlist, local=()):
@@ -225,6 +241,7 @@ def main(arguments=None):
 
     try:
         # characterise the OFCC
+        check_probes(netlist)
         char_top(ROOT / "ip" / "tia_top.spice", folder / "tia_top_char.spice")
         deck = compose(BENCH / "model_char.sp", folder, header, netlist, local=("tia_top_char.spice",))
         simulate(deck, folder)
