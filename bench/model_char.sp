@@ -23,9 +23,10 @@ rccenup vdd ccen {1k + (1 - onccen) * 1T}
 rccendown ccen 0 {1k + onccen * 1T}
 
 * DC servo
-* At DC it ties W to X, so the open-loop OFCC holds its operating point. Its reactance
-* is 6 GOhm at 1 kHz, so it is open for every response.
-lservo outn in 1e6
+* At DC it ties W to X, so the open-loop OFCC holds its operating point. Seen from X its
+* admittance is multiplied by the OFCC's open-loop gain, so it is made large enough to stay
+* under 1 fF of apparent C_X above 1 MHz.
+lservo outn in 1e9
 
 * drives
 iz 0 xdut.xcore.zm dc 0 ac {az}
@@ -53,6 +54,9 @@ write model_char.raw v(in) v(outn) v(xdut.xcore.zm) v(fbn) v(vdd) v(sel2k) v(sel
 * OFCC, Cc off then on
 foreach state 0 1
   alterparam onccen = $state
+  reset
+  op
+  write model_char.raw v(in) v(outn) v(xdut.xcore.zm) v(fbn) v(vdd) v(sel2k) v(sel5k) v(ccen)
   alterparam az = 1
   reset
   ac dec 20 1k 10G

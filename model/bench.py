@@ -44,6 +44,12 @@ NOISE_KEYS = ("vz_open", "vx_open", "vz_short")
 SIGNS = {"zc_from_ix": 1.0, "yx": -1.0, "yzc": -1.0, "y_fb": -1.0, "x_from_vfb": 1.0, "yx_on": -1.0}
 
 
+# select levels as shares of vdd, and the largest DC step between X, W and fbn
+PIN_HIGH = 0.9
+PIN_LOW = 0.1
+SERVO_TOLERANCE = 1e-3
+
+
 class BenchError(Exception):
     pass
 
@@ -151,15 +157,34 @@ def response(plot, vector, sign=1.0):
     return {"re": values.real.tolist(), "im": values.imag.tolist()}
 
 
+def check_operating(plot, what, pins):
+    """Fail unless an op plot has the intended pins and the servo holds X, W and fbn together."""
+    if plot.kind != "op":
+        raise BenchError(f"plot {plot.index} of model_char.raw should be the op of {what}, "
+                         f"it is {plot.kind}")
+    level = {name: float(np.real(plot[f"v({name})"][0])) for name in
+             ("vdd", "sel2k", "sel5k", "ccen", "in", "outn", "fbn")}
+    for name, high in zip(("sel2k", "sel5k", "ccen"), pins):
+        share = level[name] / level["vdd"]
+        if (high and share < PIN_HIGH) or (not high and share > PIN_LOW):
+            raise BenchError(f"{what}: {name} is at {level[name]:.3f} V of {level['vdd']:.3f} V, "
+                             f"it should be {'high' if high else 'low'}")
+    for name in ("outn", "fbn"):
+        if abs(level[name] - level["in"]) > SERVO_TOLERANCE:
+            raise BenchError(f"{what}: {name} is {1e3 * (level[name] - level['in']):.2f} mV from X, "
+                             f"so the servo does not hold the operating point")
+    return plot
+
+
 def characterisation(plots, corner):
     kinds = [plot.kind for plot in plots]
-    expected = 1 + 2 * len(OFCC_PLOTS) + 2 * (1 + len(NETWORK_PLOTS)) + len(NOISE_KEYS)
+    expected = 1 + 2 * (1 + len(OFCC_PLOTS)) + 2 * (1 + len(NETWORK_PLOTS)) + len(NOISE_KEYS)
     if len(plots) != expected:
         raise BenchError(f"model_char.raw holds {len(plots)} plots, {expected} expected ({', '.join(kinds)})")
 
-    operating = plots[0]
+    operating = check_operating(plots[0], "the servo's operating point", (False, False, False))
     position = 1
-    frequency = plots[1].scale.real
+    frequency = plots[2].scale.real
     data = {
         "format": "ofcc-characterisation 1",
         "corner": corner,
@@ -177,16 +202,16 @@ def characterisation(plots, corner):
             raise BenchError(f"plot {plot.index} of model_char.raw is not the common ac sweep")
         return {key: response(plot, vector, SIGNS.get(key, 1.0)) for key, vector in zip(keys, vectors)}
 
-    for state in ("ccen0", "ccen1"):
+    for state, pins in (("ccen0", (False, False, False)), ("ccen1", (False, False, True))):
+        check_operating(plots[position], state, pins)
+        position += 1
         data[state] = {}
         for keys, vectors in zip(OFCC_PLOTS, OFCC_VECTORS):
             data[state].update(take(keys, vectors))
 
-    for setting in ("network2k", "network5k"):
-        check = plots[position]
+    for setting, pins in (("network2k", (True, False, True)), ("network5k", (False, True, False))):
+        check_operating(plots[position], setting, pins)
         position += 1
-        if check.kind != "op":
-            raise BenchError(f"plot {check.index} of model_char.raw should be the op of {setting}")
         data[setting] = {}
         for keys, vectors in zip(NETWORK_PLOTS, NETWORK_VECTORS):
             data[setting].update(take(keys, vectors))

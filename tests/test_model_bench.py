@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from model.bench import BenchError, char_top, characterisation, check_probes, compose
+from model.bench import BenchError, char_top, characterisation, check_operating, check_probes, compose
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "tia_top.spice"
@@ -99,3 +99,29 @@ def test_wrong_plot_count_fails():
     plots = [Stub(0, "op")] + [Stub(i, "ac") for i in range(1, 10)]
     with pytest.raises(BenchError, match="holds 10 plots"):
         characterisation(plots, {"name": "tt"})
+
+
+class Operating(Stub):
+    def __init__(self, levels):
+        super().__init__(0, "op")
+        self.levels = levels
+
+    def __getitem__(self, name):
+        return [self.levels[name[2:-1]]]
+
+
+LEVELS = {"vdd": 3.3, "sel2k": 3.3, "sel5k": 0.0, "ccen": 3.3, "in": 1.65, "outn": 1.65, "fbn": 1.65}
+
+
+def test_operating_point_with_the_intended_pins():
+    check_operating(Operating(LEVELS), "network2k", (True, False, True))
+
+
+def test_stuck_ccen_fails():
+    with pytest.raises(BenchError, match="ccen is at 0.000 V"):
+        check_operating(Operating(dict(LEVELS, ccen=0.0)), "network2k", (True, False, True))
+
+
+def test_servo_that_lets_w_drift_fails():
+    with pytest.raises(BenchError, match="outn is 5.00 mV from X"):
+        check_operating(Operating(dict(LEVELS, outn=1.655)), "network2k", (True, False, True))
