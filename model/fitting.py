@@ -8,17 +8,22 @@ from scipy.optimize import least_squares
 from . import ModelError
 from .charfile import validate
 from .network import Network
-from .ofcc import (Noise, Ofcc, laplace, one_pole, rc_branch, w_port_admittance,
-                   x_port_admittance, z_node_admittance, zc_port_admittance)
+from .ofcc import (Noise, Ofcc, laplace, one_pole, pair_impedance, rc_branch,
+                   w_port_admittance, x_port_admittance, z_node_admittance,
+                   zc_port_admittance)
 
 # The one-pole forms hold below this frequency, and the lumped pi below the second.
 FIT_BAND_HZ = 3e9
 PI_BAND_HZ = 1e9
 
+# The X port is fitted above 20 MHz because the bench's DC servo swamps it below, and up
+# to 1 GHz because above that its real part stops falling, which R_X + s L_X cannot follow.
+X_PORT_BAND_HZ = (20e6, 1e9)
+
 # The one-pole gains are fitted where they set the closed loop, from a quarter of its
 # bandwidth to three times it, because beyond that the mirror's second pole bends a one-pole
-# fit away from the crossover. A first fit over a fixed band gives the bandwidth. The port
-# RCs keep the whole band, so C_X and C_W stay the nodes' own capacitances.
+# fit away from the crossover. A first fit over a fixed band gives the bandwidth. The W and
+# Z-copy ports keep the whole band, so C_W stays the node's own capacitance.
 FIRST_LOOP_BAND_HZ = (10e6, 1e9)
 LOOP_BAND_SHARE = (0.25, 3.0)
 LOOP_SETTING = {"ccen0": "5k", "ccen1": "2k"}
@@ -30,7 +35,7 @@ DIFFERENCE_FLOOR = 1e-3
 MINIMUM_POINTS = 4
 KELVIN = 273.15
 
-UNITS = {"r_x": "Ohm", "c_x": "F", "beta0": "", "f_beta": "Hz", "alpha0": "",
+UNITS = {"r_x": "Ohm", "l_x": "H", "c_x": "F", "beta0": "", "f_beta": "Hz", "alpha0": "",
          "f_alpha": "Hz", "r_z": "Ohm", "c_z": "F", "r_zf": "Ohm", "c_zf": "F", "c_c": "F",
          "r_cc": "Ohm", "cc_enabled": "", "r_w": "Ohm", "c_w": "F", "a_b0": "", "f_b": "Hz",
          "alpha_c0": "", "f_c": "Hz", "r_zc": "Ohm", "c_zc": "F",
@@ -154,11 +159,12 @@ class _Fitter:
         loop = self.band(f"{state} loop", loop_band[1], self.frequency >= loop_band[0])
         values = {"cc_enabled": state == "ccen1"}
 
-        # fit the X port
+        # fit the X port above the servo
         y_x = 1 / responses["x_from_ix"]
-        values.update(self.admittance(f"{state}.x_port", x_port_admittance, y_x, inside,
-                                      ("r_x", "c_x")))
-        r_x, c_x = values["r_x"], values["c_x"]
+        port = self.band(f"{state}.x_port", X_PORT_BAND_HZ[1],
+                         self.frequency >= X_PORT_BAND_HZ[0])
+        values.update(self.x_port(f"{state}.x_port", y_x, port))
+        z_pair = pair_impedance(s, values["r_x"], values["l_x"])
 
         # fit the Z node, its Cc branch from the difference to ccen0
         y_z = 1 / responses["z_from_iz"]
@@ -173,10 +179,10 @@ class _Fitter:
         values.setdefault("r_cc", 0.0)
 
         # fit the mirror and input pair
-        measured = -(responses["z_from_ix"] / responses["x_from_ix"]) * r_x / \
+        measured = -(responses["z_from_ix"] / responses["x_from_ix"]) * z_pair / \
             responses["z_from_iz"]
         values.update(self.one_pole(f"{state}.alpha", measured, loop, ("alpha0", "f_alpha")))
-        measured = responses["x_from_vy"] * (1 + s * r_x * c_x)
+        measured = responses["x_from_vy"] / responses["x_from_ix"] * z_pair
         values.update(self.one_pole(f"{state}.beta", measured, loop, ("beta0", "f_beta")))
 
         # fit the W buffer
@@ -187,8 +193,8 @@ class _Fitter:
             (1 + s * values["r_w"] * values["c_w"])
         values.update(self.one_pole(f"{state}.a_b", measured, loop, ("a_b0", "f_b")))
 
-        # fit the Z copy
-        measured = responses["zc_from_ix"] * r_x / responses["x_from_ix"]
+        # fit the Z copy, counting the current that it draws from ZC
+        measured = -responses["zc_from_ix"] * z_pair / responses["x_from_ix"]
         values.update(self.one_pole(f"{state}.alpha_c", measured, loop, ("alpha_c0", "f_c")))
         values.update(self.admittance(f"{state}.zc_port", zc_port_admittance, responses["yzc"],
                                       inside, ("r_zc", "c_zc")))
@@ -229,7 +235,8 @@ class _Fitter:
         z_square = 1 / np.abs(ofcc.y_z(s)) ** 2
         alpha_square = np.abs(ofcc.alpha(s)) ** 2
         beta_square = np.abs(ofcc.beta(s)) ** 2
-        division = np.abs(1 + s * ofcc.r_x * ofcc.c_x) ** 2
+        pair_square = np.abs(ofcc.z_pair(s) / ofcc.r_x) ** 2
+        division = np.abs(ofcc.z_pair(s) * ofcc.y_x(s)) ** 2
 
         # solve for i_nz^2, i_nx^2 and e_n^2 / R_X^2, every row in A^2
         ones, zeros = np.ones_like(omega), np.zeros_like(omega)
@@ -237,8 +244,8 @@ class _Fitter:
             np.stack([ones, alpha_square / division,
                       alpha_square * beta_square * (omega * ofcc.r_x * ofcc.c_x) ** 2 / division],
                      axis=-1),
-            np.stack([ones, zeros, alpha_square * beta_square], axis=-1),
-            np.stack([zeros, 1 / division, beta_square / division], axis=-1)], axis=1)
+            np.stack([ones, zeros, alpha_square * beta_square / pair_square], axis=-1),
+            np.stack([zeros, pair_square / division, beta_square / division], axis=-1)], axis=1)
         measured = np.stack([table["vz_open"] ** 2 / z_square, table["vz_short"] ** 2 / z_square,
                              table["vx_open"] ** 2 / ofcc.r_x ** 2], axis=-1)
         squares = np.linalg.solve(matrix, measured[..., None])[..., 0]
@@ -261,6 +268,18 @@ class _Fitter:
             raise ModelError(f"{self.source}: {name} has a negative conductance at "
                              f"{self.frequency[0]:g} Hz")
         return self.fit(name, function, measured, inside, [start])
+
+    def x_port(self, name, measured, inside):
+        """(R_X + s L_X) in parallel with C_X, started from several inductive corners."""
+        indices = np.nonzero(inside)[0]
+        r_x = 1 / measured[indices[0]].real
+        if r_x <= 0:
+            raise ModelError(f"{self.source}: {name} has a negative conductance at "
+                             f"{self.frequency[indices[0]]:g} Hz")
+        c_x = _positive(measured[indices[-1]].imag / self.s[indices[-1]].imag, 1e-15)
+        starts = [{"r_x": r_x, "l_x": r_x / (2 * np.pi * corner), "c_x": c_x}
+                  for corner in self.corners(inside)]
+        return self.fit(name, x_port_admittance, measured, inside, starts)
 
     def rc_branch(self, name, measured, inside, names):
         resistance, capacitance = names

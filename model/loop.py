@@ -71,8 +71,9 @@ def assemble(ofcc, network, c_in, g_in, loop_broken=False):
     g[X, W] = -g_f
     c[X, X] = ofcc.c_x + network.c_fx + c_in
 
-    # set the X pair current
+    # set the X pair current through R_X + s L_X
     g[PAIR, PAIR] = 1.0
+    c[PAIR, PAIR] = ofcc.l_x / ofcc.r_x
     g[PAIR, X] = -1 / ofcc.r_x
 
     # add the mirror pole

@@ -36,15 +36,26 @@ class Network:
 def parallel(first, second):
     """Both switches on, from the two single-switch measurements.
 
-    An open string hangs its whole capacitance on W, while a uniform RC string that
-    is switched on puts about half of it at its W end. With a and b the W-end shares of
-    the two strings, c_fw of each measurement is its own share plus twice the other's
-    (a + 2b and b + 2a), so both on gives a + b, a third of the sum. The X shares and
-    the series conductances add.
+    In each measurement the other string is open, so its whole capacitance hangs on W,
+    while the string that is switched on puts about half of its own at its W end. The two
+    measured c_fw are solved for the W share of each string, and both on carries the sum of
+    the shares. No ratio between the strings is assumed. The X shares and the series
+    conductances add.
     """
+    first_share, second_share = w_shares(first.c_fw, second.c_fw)
     return Network(r_f=1 / (1 / first.r_f + 1 / second.r_f),
-                   c_fw=(first.c_fw + second.c_fw) / 3,
+                   c_fw=first_share + second_share,
                    c_fx=first.c_fx + second.c_fx)
+
+
+def w_shares(first_c_fw, second_c_fw):
+    """W shares a and b of two strings from c_fw = a + 2 b and b + 2 a."""
+    first_share = (2 * second_c_fw - first_c_fw) / 3
+    second_share = (2 * first_c_fw - second_c_fw) / 3
+    if first_share < 0 or second_share < 0:
+        raise ModelError(f"the measured c_fw {first_c_fw:g} F and {second_c_fw:g} F give a "
+                         f"negative W share for a string")
+    return first_share, second_share
 
 
 SETTINGS = {"2k": ("network2k", "ccen1"), "5k": ("network5k", "ccen0"),

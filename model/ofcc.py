@@ -49,8 +49,13 @@ def alpha_c(s, alpha_c0, f_c):
     return one_pole(s, alpha_c0, f_c)
 
 
-def x_port_admittance(s, r_x, c_x):
-    return 1 / r_x + s * c_x
+def pair_impedance(s, r_x, l_x):
+    """Output impedance of the X follower, which turns inductive at high frequency."""
+    return r_x + s * l_x
+
+
+def x_port_admittance(s, r_x, l_x, c_x):
+    return 1 / pair_impedance(s, r_x, l_x) + s * c_x
 
 
 def w_port_admittance(s, r_w, c_w):
@@ -77,6 +82,7 @@ def log_interpolate(frequency, table_frequency, values, name):
 class Ofcc:
     """Fitted small-signal parameters of one OFCC in one Cc state."""
     r_x: float
+    l_x: float
     c_x: float
     beta0: float
     f_beta: float
@@ -114,8 +120,11 @@ class Ofcc:
     def alpha_c(self, s):
         return alpha_c(s, self.alpha_c0, self.f_c)
 
+    def z_pair(self, s):
+        return pair_impedance(s, self.r_x, self.l_x)
+
     def y_x(self, s):
-        return x_port_admittance(s, self.r_x, self.c_x)
+        return x_port_admittance(s, self.r_x, self.l_x, self.c_x)
 
     def y_w(self, s):
         return w_port_admittance(s, self.r_w, self.c_w)
