@@ -144,8 +144,128 @@ def test_both_switches_combine_the_networks(fitted):
     two, five = fitted.network2k, fitted.network5k
     assert ofcc.cc_enabled
     assert network.r_f == pytest.approx(two.r_f * five.r_f / (two.r_f + five.r_f))
-    assert network.c_fw == pytest.approx((two.c_fw + five.c_fw) / 3)
+    shares = ((2 * five.c_fw - two.c_fw) / 3, (2 * two.c_fw - five.c_fw) / 3)
+    assert network.c_fw == pytest.approx(sum(shares))
     assert network.c_fx == pytest.approx(two.c_fx + five.c_fx)
+
+
+# Closed loop against a direct solve of the synthetic truth
+
+def truth_parts(setting):
+    """Chosen OFCC and network of a setting, as plain numbers."""
+    truth = load(SYNTHETIC)["truth"]
+    ofcc = truth["ccen0" if setting == "5k" else "ccen1"]
+    if setting == "both":
+        two, five = truth["network2k"], truth["network5k"]
+        shares = ((2 * five["c_fw"] - two["c_fw"]) / 3, (2 * two["c_fw"] - five["c_fw"]) / 3)
+        network = {"r_f": 1 / (1 / two["r_f"] + 1 / five["r_f"]), "c_fw": sum(shares),
+                   "c_fx": two["c_fx"] + five["c_fx"]}
+    else:
+        network = truth[f"network{setting}"]
+    return ofcc, network
+
+
+def direct_solve(setting, frequency, c_in, g_in, sources):
+    """Node voltages of X, Z and W and the pair current, one set per source.
+
+    The three node equations are written here from the relations as complex numbers,
+    without the model's matrices. sources maps a name to the currents injected into X, Z
+    and W, the voltage on Y and the mirror test current (which breaks the loop).
+    """
+    ofcc, network = truth_parts(setting)
+    s = 2j * np.pi * frequency
+    cc_on = setting != "5k"
+    z_pair = ofcc["r_x"] + s * ofcc["l_x"]
+    y_x = 1 / z_pair + s * ofcc["c_x"]
+    y_z = (1 / ofcc["r_z"] + s * ofcc["c_z"] + s * ofcc["c_zf"] / (1 + s * ofcc["r_zf"] * ofcc["c_zf"])
+           + (s * ofcc["c_c"] / (1 + s * ofcc["r_cc"] * ofcc["c_c"]) if cc_on else 0))
+    mirror = ofcc["alpha0"] / (1 + s / (2 * np.pi * ofcc["f_alpha"]))
+    follower = ofcc["beta0"] / (1 + s / (2 * np.pi * ofcc["f_beta"]))
+    buffer = ofcc["a_b0"] / (1 + s / (2 * np.pi * ofcc["f_b"]))
+    g_f = 1 / network["r_f"]
+    y_w = 1 / ofcc["r_w"] + s * (ofcc["c_w"] + network["c_fw"])
+    results = {}
+    for name, (i_x, i_z, i_w, v_y, test) in sources.items():
+        closed = 0.0 if test else 1.0
+        matrix = np.zeros((frequency.size, 3, 3), dtype=complex)
+        rhs = np.zeros((frequency.size, 3), dtype=complex)
+
+        # X node with the pair, the network and the photodiode
+        matrix[:, 0, 0] = y_x + s * (network["c_fx"] + c_in) + g_in + g_f
+        matrix[:, 0, 2] = -g_f
+        rhs[:, 0] = i_x + follower * v_y / z_pair
+
+        # Z node fed by the mirror
+        matrix[:, 1, 0] = closed * mirror / z_pair
+        matrix[:, 1, 1] = y_z
+        rhs[:, 1] = i_z + closed * mirror * follower * v_y / z_pair - mirror * test
+
+        # W node driven by the buffer through R_W
+        matrix[:, 2, 0] = -g_f
+        matrix[:, 2, 1] = -buffer / ofcc["r_w"]
+        matrix[:, 2, 2] = y_w + g_f
+        rhs[:, 2] = i_w
+        nodes = np.linalg.solve(matrix, rhs[..., None])[..., 0]
+        pair = (nodes[:, 0] - follower * v_y) / z_pair
+        results[name] = {"x": nodes[:, 0], "z": nodes[:, 1], "w": nodes[:, 2], "pair": pair}
+    return results
+
+
+CHECK_HZ = np.geomspace(1e5, 3e9, 61)
+
+
+def fixture():
+    data = load(SYNTHETIC)["fixture"]
+    return data["c_pd"], 1 / data["r_pd"], data["c_pd"] + data["c_dummy_wire"]
+
+
+@pytest.mark.parametrize("setting", ["2k", "5k", "both"])
+def test_transimpedance_matches_direct_solve(fitted, setting):
+    c_pd, g_pd, _ = fixture()
+    expected = -direct_solve(setting, CHECK_HZ, c_pd, g_pd,
+                             {"signal": (1, 0, 0, 0, 0)})["signal"]["w"]
+    actual = model.transimpedance(fitted, setting, CHECK_HZ)
+    error = np.abs(actual / expected - 1)
+    print(f"{setting}: worst H error {error.max():.2e} at {CHECK_HZ[error.argmax()]:.3g} Hz")
+    assert error.max() < 0.01
+
+
+@pytest.mark.parametrize("setting", ["2k", "5k", "both"])
+def test_loop_gain_matches_direct_solve(fitted, setting):
+    c_pd, g_pd, _ = fixture()
+    broken = direct_solve(setting, CHECK_HZ, c_pd, g_pd, {"test": (0, 0, 0, 0, 1)})["test"]
+    expected = -broken["pair"]
+    actual = model.loop_gain(fitted, setting, CHECK_HZ)
+    error = np.abs(actual / expected - 1)
+    print(f"{setting}: worst T error {error.max():.2e} at {CHECK_HZ[error.argmax()]:.3g} Hz")
+    assert error.max() < 0.01
+
+
+@pytest.mark.parametrize("setting", ["2k", "5k", "both"])
+def test_input_noise_matches_direct_solve(fitted, setting):
+    c_pd, g_pd, c_replica = fixture()
+    frequency = fitted.noise.frequency[(fitted.noise.frequency >= 1e4) &
+                                       (fitted.noise.frequency <= 1e9)]
+    truth = make_model_cases.noise_truth(frequency)
+    _, network = truth_parts(setting)
+    thermal = 4 * BOLTZMANN * fitted.temperature
+    sources = {"signal": (1, 0, 0, 0, 0), "e_n": (0, 0, 0, 1, 0), "i_nx": (1, 0, 0, 0, 0),
+               "i_nz": (0, 1, 0, 0, 0), "network": (1, 0, -1, 0, 0)}
+    powers = {"e_n": truth["e_n"] ** 2, "i_nx": truth["i_nx"] ** 2, "i_nz": truth["i_nz"] ** 2,
+              "network": thermal / network["r_f"]}
+
+    # add both halves, the leakage in the main one only
+    main = direct_solve(setting, frequency, c_pd, g_pd, sources)
+    replica = direct_solve(setting, frequency, c_replica, 0.0, sources)
+    total = np.abs(main["i_nx"]["w"]) ** 2 * thermal * g_pd
+    for half in (main, replica):
+        total = total + sum(np.abs(half[name]["w"]) ** 2 * power
+                            for name, power in powers.items())
+    expected = np.sqrt(total) / np.abs(main["signal"]["w"])
+    actual = model.input_noise_density(fitted, setting, frequency)
+    error = np.abs(actual / expected - 1)
+    print(f"{setting}: worst noise error {error.max():.2e} at {frequency[error.argmax()]:.3g} Hz")
+    assert error.max() < 0.01
 
 
 def test_front_end_figures_are_plausible(fitted):
