@@ -24,8 +24,8 @@ rccendown ccen 0 {1k + onccen * 1T}
 
 * DC servo
 * At DC it ties W to X, so the open-loop OFCC holds its operating point. Seen from X its
-* admittance is multiplied by the OFCC's open-loop gain, so it is made large enough to stay
-* under 1 fF of apparent C_X above 1 MHz.
+* admittance is multiplied by the OFCC's open-loop gain, so it is made large enough to leave
+* the X port untouched above 1 MHz.
 lservo outn in 1e9
 
 * drives

@@ -53,7 +53,7 @@ Z_p is the output impedance of the X follower. Its inductance L_X is the usual i
 
 ## Fits
 
-The fits are in `fitting.py`. Each is a least-squares fit of the complex relative error, weighted evenly in log f, from starting values that the low- and high-frequency asymptotes give. A fit with an RC branch is started from several corner frequencies, and the best result is kept. The X port is fitted from 20 MHz to 1 GHz (`X_PORT_BAND_HZ`), the other port RCs and the Z node up to `FIT_BAND_HZ` (3 GHz) and the feedback pi up to `PI_BAND_HZ` (1 GHz). The one-pole gains (alpha, beta, A_B and the Z-copy gain) are fitted from a quarter to three times the closed-loop bandwidth of their setting (`LOOP_BAND_SHARE`), Cc off with 5 kOhm and Cc on with 2 kOhm. That bandwidth comes from a first fit of the gains over 10 MHz to 1 GHz. Over a wider band the mirror's second pole and its peaking near 100 MHz pull a one-pole fit away from the crossover, and the bandwidth error then varies from corner to corner by up to 12 %. The X port needs its own band for two reasons. Below about 20 MHz the X-port data carry a large negative capacitance (about -200 pF at 1 kHz and -50 fF at 10 MHz at tt), which is attributed to the bench's DC servo, so a full-band C_X is biased. Above about 1.5 GHz the real part of Y_X stops falling, which R_X + s L_X cannot follow, and a fit that includes it gives a C_X and L_X that are wrong around the crossover. Because I_p is taken through the fitted Z_p, alpha, beta and alpha_c carry the same split, so the loop sees the measured product of the pair and the mirror.
+The fits are in `fitting.py`. Each is a least-squares fit of the complex relative error, weighted evenly in log f, from starting values that the low- and high-frequency asymptotes give. A fit with an RC branch is started from several corner frequencies, and the best result is kept. The X port is fitted from 20 MHz to 1 GHz (`X_PORT_BAND_HZ`), the other port RCs and the Z node up to `FIT_BAND_HZ` (3 GHz) and the feedback pi up to `PI_BAND_HZ` (1 GHz). The one-pole gains (alpha, beta, A_B and the Z-copy gain) are fitted from a quarter to three times the closed-loop bandwidth of their setting (`LOOP_BAND_SHARE`), Cc off with 5 kOhm and Cc on with 2 kOhm. That bandwidth comes from a first fit of the gains over 10 MHz to 1 GHz. Over a wider band the mirror's second pole and its peaking near 100 MHz pull a one-pole fit away from the crossover, and the bandwidth error then varies from corner to corner by up to 12 %. The X port needs its own band for two reasons. Below about 20 MHz the X port is inductive in a way that R_X + s L_X cannot follow. Its impedance rises from 681 to 717 Ohm between 1 kHz and 10 MHz at tt, which reads as a capacitance of -1.9 pF at 1 MHz and -54 fF at 10 MHz, so a full-band C_X is biased. The figures at 1 MHz and above are the same with a servo of 1e6 H and of 1e9 H, so they belong to the port and not to the servo. Above about 1.5 GHz the real part of Y_X stops falling, which R_X + s L_X cannot follow, and a fit that includes it gives a C_X and L_X that are wrong around the crossover. Because I_p is taken through the fitted Z_p, alpha, beta and alpha_c carry the same split, so the loop sees the measured product of the pair and the mirror.
 
 A fit that stops without converging raises `ModelError`, and every fit reports its rms relative residual over its band. A large residual means the one-pole form does not hold, which you should read before you trust a figure that depends on it.
 
