@@ -303,3 +303,79 @@ extracted core unless it says otherwise.
 The review found sound: breaking the loops at the W and feedback-head port pairs, the jumper resistance of
 an interleaved resistor array (about -0.7 % on the ratio), and the supply rejection of a 10 fF mismatch of
 X between the halves (about 61 dB at 10 MHz).
+
+Review of the model
+-------------------
+
+The model and its bench were reviewed by one reviewer who read the specification, the architecture, the
+design review, the model, the bench, the tests and the fault, and who ran the model on the characterisation
+files of the four CI corners and five crossings (no simulation). Each finding is the reviewer's, with its
+figures from those files. The figures of a fix come from refits of the same files, and from the model bench
+in the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model was less damped than the transistors. At fast_hot it peaked 0.62 dB against 0.07 dB,
+       gave 12.0 % overshoot at 5 kOhm against 7.3 % and 56 deg of margin against 61.7 deg. The
+       parallel R_X C_X missed the follower's inductive output, and the one-pole alpha took a gain of 1.10
+       to make up for it, so the two errors cancelled in the bandwidth.
+     - risks the records of overshoot and margin
+     - The X port is R_X + s L_X in parallel with C_X (L_X about 80 nH), fitted from 20 MHz to 1 GHz.
+       alpha stays one-pole and now fits a gain of 1.02. Overshoot at fast_hot 5.9 and 6.8 % against
+       6.8 and 7.3 %, peaking 0.05 and 0.09 dB, margin 60.4 deg. The form was chosen on the four CI
+       corners. The five crossings were printed beside them while it was chosen, so they are not held out.
+     - ``tests/test_model.py``, model bench at every corner, ``make model-records``
+   * - M2
+     - The fit band that met the row (worst 4.7 %) was chosen on the corners that judge it. Across bands
+       the worst error ranged from 4.7 to 9.7 % on those corners and up to 13.7 % on the crossings.
+     - risks model_bw
+     - After M1 the bandwidth error is -1.2 to -2.7 % at all nine corners. The bands and how they were
+       chosen are written in ``model/README.md``.
+     - model bench at every corner in CI, the model at the crossings (doc/model_records.md)
+   * - M3
+     - The noise split into e_n, i_nx and i_nz clamps a negative square at 32 to 70 of 121 frequencies,
+       and sets i_nz to zero from 180 kHz to 10 MHz at tt, because the three sources are correlated. The
+       density was 34 % high at 1 MHz at fast_hot.
+     - risks the noise records, gates nothing
+     - Open. The split and its clamping are reported by the bench, the integrated noise is printed beside
+       the transistors' and the density record flags every point more than 10 % off.
+     - ``signoff/pending`` (model-noise), doc/model_records.md
+   * - M4
+     - 17 of 24 edits of a factor of 2 or a sign in the loop equations passed every test, among them the
+       alpha pole halved, Cc doubled, the 2 kOhm loop with Cc off and the sign of R_W.
+     - risks model_bw
+     - The synthetic OFCC carries every element, and the transimpedance, loop gain and input noise of
+       all three codes are compared within 1 % with a direct solve of the node equations written in the
+       test. A trial of 35 such edits, run once outside the project, was caught in full.
+     - ``tests/test_model.py``
+   * - M5
+     - The bench wrote the select and Cc levels but never read them, so the 5 kOhm network's data fitted
+       as the 2 kOhm network's without a message.
+     - minor
+     - Every operating point of the bench is checked for its select and Cc levels and for X, W and fbn
+       within 1 mV of each other.
+     - ``tests/test_model_bench.py``
+   * - M6
+     - The planted Cc fault named a model figure only in its note, from no run of the model.
+     - minor
+     - The note gives the model bench's figures on the faulted copy.
+     - the fault ``cc_twice_area`` in ``signoff run``
+   * - M7
+     - R_X is 840 to 860 Ohm at slow_hot, over the architecture's budget of 700 Ohm.
+     - risks stability
+     - None needed for the rows: the budget protects the damping at fast_hot, where R_X is 686 Ohm, and
+       slow_hot keeps 68.0 deg of margin. Kept as a budget miss.
+     - loop bench at every corner
+
+The review found sound: a closed loop built from the measured responses alone, which is within -0.9 to
+-3.9 % of the transistors' bandwidth at all nine corners, the operating points and current signs of the
+bench, the rewrite of tia_top and the bench's failures on a missing vector, a wrong plot count or a lost net
+name.

@@ -98,7 +98,7 @@ The bandwidth is found on the ac bench's sweep (`dec 40` from 100 kHz to 10 GHz)
 
 ## Accuracy
 
-The forms and the X-port band were chosen on the four CI corners (tt, slow_cold, slow_hot, fast_hot) and then checked without change on five further corners. The reference is the transistor-level front end with the extracted core. Peaking is the maximum of |H| over its 1 MHz value, and the overshoot is that of `overshoot_pct` against the step bench's, taken against the settled level.
+The forms and the X-port band were chosen on the four CI corners (tt, slow_cold, slow_hot, fast_hot). The five crossings below were run on the same model without change, but their figures were printed beside those of the CI corners while the forms were chosen, so they are not held out. The model's figures are refits of the characterisation files of `signoff sim signoff/tia.toml model` runs made while the model was built, and the reference is the transistor-level front end with the extracted core (the ac, step and loop benches of the CI run of commit 121e28d and of `make crossings`). Peaking is the maximum of |H| over its 1 MHz value, and the overshoot is that of `overshoot_pct` against the step bench's, taken against the settled level.
 
 | Corner | bandwidth error 2k / 5k | peaking 2k / 5k, model (transistors) | overshoot 2k / 5k, model (transistors) | worst phase margin, model (transistors) |
 |---|---|---|---|---|
