@@ -82,7 +82,7 @@ make check
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/tia.toml` | models | every row of the specification on the extracted core, and the planted switch fault |
+| `signoff/tia.toml` | models | every row of the specification on the extracted core, the model bench and its row, and the planted switch and Cc faults |
 | `signoff/tia_core.toml` | analog | DRC and LVS of the drawn core, its 5 kOhm bandwidth extracted, and the planted layout fault |
 | `signoff/tia_headroom.toml` | models | the project's headroom row on the schematic |
 
@@ -110,6 +110,7 @@ While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one 
 | `layout/` | the script that draws tia_core, and the project's own LU.b check |
 | `bench/` | one ngspice deck per figure, the bench photodiode, the limiting stage, the front-end loads and the configurations run outside CI |
 | `measure/` | the measurement code that the decks' post scripts run, see `measure/README.md` |
+| `model/` | the OFCC model, its fits and the model bench that characterises the OFCC inside tia_core, see `model/README.md` |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design failure notes, records of the outside-CI runs, plots |
 
