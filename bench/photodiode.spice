@@ -1,6 +1,6 @@
 * Bench photodiode
-.subckt photodiode anode cathode drive params: ipk=20u
+.subckt photodiode anode cathode drive params: ipk=20u cpd=0.5p
 gphoto cathode anode drive 0 {ipk} $ ipk per volt of drive, flows out of the anode pin
-cjunction anode cathode 0.5p $ diode capacitance, fixed over corners
+cjunction anode cathode {cpd} $ diode capacitance, fixed over corners
 rleak anode cathode 100meg $ dark leakage
 .ends photodiode

@@ -8,7 +8,7 @@ import numpy as np
 from . import MeasureError, contributions, figures, operating
 
 SELECTS = ("v(sel2k)", "v(sel5k)")
-SETTING_PINS = {"2k": (True, False), "5k": (False, True)}
+SETTING_PINS = {"2k": (True, False), "5k": (False, True), "both": (True, True)}
 PIN_HIGH = 0.9
 PIN_LOW = 0.1
 STOP_TOLERANCE = 1e-6
@@ -318,7 +318,7 @@ def run(bench, plots, options):
                 (options.settings or BENCHES[bench]["settings"]).split(",")]
     for setting in settings:
         if setting not in SETTING_PINS:
-            raise MeasureError(f"unknown setting {setting!r}; use 2k or 5k")
+            raise MeasureError(f"unknown setting {setting!r}; use 2k, 5k or both")
     if bench != "loop" and len(set(settings)) != len(settings):
         raise MeasureError(f"setting listed twice in {','.join(settings)}")
 

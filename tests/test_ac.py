@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from helpers import assert_fails, measure, rename, split_plots, write_plots
+from helpers import assert_fails, measure, rename, simulate, split_plots, write_plots
 from measure import MeasureError, figures
 
 STOP = 1e10
@@ -63,3 +63,17 @@ def test_missing_vector_fails(runs, tmp_path):
     blocks[3] = rename(blocks[3], "i(vzcm)", "i(vzcx)")
     damaged = write_plots(tmp_path / "ac.raw", blocks)
     assert_fails(measure("ac", damaged, "--stop", STOP), "no vector i(vzcm)")
+
+
+def test_both_selects_high(tmp_path):
+    raw = simulate("ac.sp", tmp_path, [("on2k=1 on5k=0", "on2k=1 on5k=1")])
+    result = measure("ac", raw, "--stop", STOP, "--settings", "both,5k")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["bw_both_mhz"] == pytest.approx(single_pole_bandwidth(100e6) / 1e6, rel=0.01)
+    assert result.figures["z_both_kohm"] == pytest.approx(2 / np.hypot(1, 0.01), rel=1e-3)
+    assert "ratio" not in result.figures
+
+
+def test_both_selects_high_as_2k_fails(tmp_path):
+    raw = simulate("ac.sp", tmp_path, [("on2k=1 on5k=0", "on2k=1 on5k=1")])
+    assert_fails(measure("ac", raw, "--stop", STOP), "should run the 2k setting", "give both")

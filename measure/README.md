@@ -8,7 +8,7 @@ It reads `$SIGNOFF_DIR/BENCH.raw` unless you give `--raw PATH`. It exits 0 and p
 
 ## Writing a bench
 
-Every deck must use `set appendwrite` and write one plot per analysis into `BENCH.raw`, binary or ascii, in the order of the table below. Vector names are the ones ngspice writes (`v(outp)`, `i(vzcm)`). An op plot holds `v(vdd) v(sel2k) v(sel5k)`. A group of plots belongs to one gain setting, and `--settings` lists the settings of the groups in order.
+Every deck must use `set appendwrite` and write one plot per analysis into `BENCH.raw`, binary or ascii, in the order of the table below. Vector names are the ones ngspice writes (`v(outp)`, `i(vzcm)`). An op plot holds `v(vdd) v(sel2k) v(sel5k)`. A group of plots belongs to one gain setting, and `--settings` lists the settings of the groups in order. The settings are `2k` (sel2k high), `5k` (sel5k high) and `both` (both selects high, about 1.43 kOhm), and the figures of a group carry its setting in their names (`bw_both_mhz`).
 
 | bench | plots per setting | vectors of the analysis plots | default settings |
 |---|---|---|---|
