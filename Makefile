@@ -11,12 +11,13 @@ SHELL := /bin/bash
 
 CONFIG := signoff/tia.toml
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CI_CORNERS := tt,slow_cold,slow_hot,fast_hot
 CROSSINGS := tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold
 BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells plots latchup layout-png clean
+.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc plots latchup layout-png clean
 
 all: decks layout
 
@@ -79,6 +80,22 @@ contributions: setup decks layout
 # Run ac, step and loop with the inner well junctions where the loops are least damped, recorded in doc/well_junctions.md
 wells: setup decks
 	signoff sim bench/outside_ci_wells.toml ac step loop wellcap --corner fast_hot,ss_bcs_hot -j 3 --out build/wells | tee build/wells.log
+
+# Run the model and the transistor benches at the CI corners, recorded in doc/model_records.md
+records: setup decks layout
+	@rm -rf build/records/plain build/records/cpd; \
+	mkdir -p build/records; \
+	git rev-parse --short HEAD > build/records/commit.txt; \
+	git status --porcelain --untracked-files=no >> build/records/commit.txt; \
+	status=0; \
+	signoff sim bench/outside_ci_records.toml model ac step noise loop ac_cpd loop_both --corner $(CI_CORNERS) -j 4 --out build/records/plain | tee build/records/plain.log || status=1; \
+	signoff sim bench/outside_ci_records.toml ac_cpd step_cpd noise_cpd --corner $(CI_CORNERS) --at cpd=0.2p,1p -j 4 --out build/records/cpd | tee build/records/cpd.log || status=1; \
+	$(PYTHON) -m model.records build/records --output doc || status=1; \
+	exit $$status
+
+# Write doc/model_records.md again from the run folders of the last make records
+records-doc: setup
+	$(PYTHON) -m model.records build/records --output doc
 
 # Draw the datasheet curves from the last sign-off run
 plots: setup

@@ -1,0 +1,80 @@
+* OFCC front end, loop gain of both loops with both selects high
+
+.include ../ip/tia_top.spice
+.include photodiode.spice
+.include limstage.spice
+
+.param vdd=3.3 vdd_ls=3.3 vpd=3.3
+.param on2k=1 on5k=1
+.param vm=1 im=0 vr=0 ir=0
+
+* tia_top with each W strap opened into a Tian probe, W on the _a side and the string head on the _b side
+xcore in xr tp_a tp_b tpr_a tpr_b zcm zcr sel2k sel5k sel2k vref vbn vbp vbnc vbpc vdd 0 tia_core
+vprobe tp_b tp_a dc 0 ac {vm}
+iprobe 0 tp_b dc 0 ac {im}
+vprober tpr_b tpr_a dc 0 ac {vr}
+iprober 0 tpr_b dc 0 ac {ir}
+xbias iref vref vbn vbp vbnc vbpc vdd 0 bias
+xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF, as in tia_top
+xwxr xr 0 cparasitic c=20f $ as in tia_top
+xwellin1 in 0 ddnwpsub w=7.52u l=6.24u $ well junctions as in tia_top, W on the _a side
+xwellin2 in 0 ddnwpsub w=7.52u l=6.24u
+xwellxr1 xr 0 ddnwpsub w=7.52u l=6.24u
+xwellxr2 xr 0 ddnwpsub w=7.52u l=6.24u
+xwelloutn tp_a 0 ddnwpsub w=23.54u l=6.24u
+xwelloutp tpr_a 0 ddnwpsub w=23.54u l=6.24u
+ibias vdd iref 50u
+
+* supplies
+vsup vdd 0 {vdd}
+vls vdd_ls 0 {vdd_ls}
+vpdbias vpd 0 {vpd}
+
+* dark photodiode
+xpd in vpd drive photodiode
+vdrive drive 0 0
+
+* gain pins, tied to vdd or vss through a 1 kOhm driver
+rsel2kup vdd sel2k {1k + (1 - on2k) * 1T}
+rsel2kdown sel2k 0 {1k + on2k * 1T}
+rsel5kup vdd sel5k {1k + (1 - on5k) * 1T}
+rsel5kdown sel5k 0 {1k + on5k * 1T}
+
+* Z-copy outputs, 10 kOhm to a quiet 1.5 V
+xrzcm zcm zcquiet 0 rppd w=1u l=38.2u $ 10 kOhm
+xrzcr zcr zcquiet 0 rppd w=1u l=38.2u $ 10 kOhm
+vzcquiet zcquiet 0 1.5
+
+* limiting stage on both W
+xls tpr_a tp_a lop lon vdd_ls 0 limstage
+
+.control
+shell rm -f loop.raw
+set appendwrite
+
+* main, both strings
+op
+write loop.raw v(vdd) v(sel2k) v(sel5k)
+ac dec 40 1k 10G
+write loop.raw v(tp_a) v(tp_b) i(vprobe)
+alterparam vm=0
+alterparam im=1
+reset
+ac dec 40 1k 10G
+write loop.raw v(tp_a) v(tp_b) i(vprobe)
+
+* replica, both strings
+alterparam im=0
+alterparam vr=1
+reset
+op
+write loop.raw v(vdd) v(sel2k) v(sel5k)
+ac dec 40 1k 10G
+write loop.raw v(tpr_a) v(tpr_b) i(vprober)
+alterparam vr=0
+alterparam ir=1
+reset
+ac dec 40 1k 10G
+write loop.raw v(tpr_a) v(tpr_b) i(vprober)
+.endc
+.end

@@ -1,0 +1,36 @@
+* OFCC front end, input-referred noise for the model records
+
+.include ../ip/tia_top.spice
+.include photodiode.spice
+.include limstage.spice
+.include loads.spice
+
+.param vdd=3.3 vdd_ls=3.3 vpd=3.3
+.param on2k=0 on5k=1
+.param cpd=0.5p
+
+* front end
+xdut in outn outp zcm zcr sel2k sel5k iref vpd vdd 0 tia_top
+ibias vdd iref 50u
+
+* supplies
+vsup vdd 0 {vdd}
+vls vdd_ls 0 {vdd_ls}
+vpdbias vpd 0 {vpd}
+
+* photodiode, 1 A per volt of drive
+xpd in vpd drive photodiode ipk=1 cpd={cpd}
+vdrive drive 0 0 ac 1
+
+.control
+shell rm -f noise.raw
+set appendwrite
+
+* 5 kOhm
+op
+write noise.raw v(vdd) v(sel2k) v(sel5k)
+noise v(outp,outn) vdrive dec 40 1k 1G
+setplot previous
+write noise.raw frequency inoise_spectrum onoise_spectrum
+.endc
+.end

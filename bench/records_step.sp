@@ -1,0 +1,40 @@
+* OFCC front end, 20 uA photocurrent step for the model records
+
+.include ../ip/tia_top.spice
+.include photodiode.spice
+.include limstage.spice
+.include loads.spice
+
+.param vdd=3.3 vdd_ls=3.3 vpd=3.3
+.param on2k=1 on5k=0
+.param cpd=0.5p
+
+* front end
+xdut in outn outp zcm zcr sel2k sel5k iref vpd vdd 0 tia_top
+ibias vdd iref 50u
+
+* supplies
+vsup vdd 0 {vdd}
+vls vdd_ls 0 {vdd_ls}
+vpdbias vpd 0 {vpd}
+
+* photodiode, 0 to 20 uA with 100 ps edges
+xpd in vpd drive photodiode ipk=20u cpd={cpd}
+vdrive drive 0 pwl(0 0 20n 0 20.1n 1 70n 1 70.1n 0)
+
+.control
+shell rm -f step.raw
+set appendwrite
+
+* 2 kOhm
+tran 10p 120n
+write step.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k)
+
+* 5 kOhm on the same sample
+alterparam on2k=0
+alterparam on5k=1
+reset
+tran 10p 120n
+write step.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k)
+.endc
+.end
