@@ -13,6 +13,8 @@ CONFIG := signoff/tia.toml
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CI_CORNERS := tt,slow_cold,slow_hot,fast_hot
 CROSSINGS := tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold
+RECORDS_PLAIN := signoff sim bench/outside_ci_records.toml model ac step noise loop ac_cpd loop_both --corner $(CI_CORNERS) -j 4 --out build/records/plain
+RECORDS_CPD := signoff sim bench/outside_ci_records.toml ac_cpd step_cpd noise_cpd --corner $(CI_CORNERS) --at cpd=0.2p,1p -j 4 --out build/records/cpd
 BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -85,11 +87,13 @@ wells: setup decks
 records: setup decks layout
 	@rm -rf build/records/plain build/records/cpd; \
 	mkdir -p build/records; \
-	git rev-parse --short HEAD > build/records/commit.txt; \
-	git status --porcelain --untracked-files=no >> build/records/commit.txt; \
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > build/records/commit.txt; \
+	printf '%s\n' "$(RECORDS_PLAIN)" "$(RECORDS_CPD)" > build/records/commands.txt; \
 	status=0; \
-	signoff sim bench/outside_ci_records.toml model ac step noise loop ac_cpd loop_both --corner $(CI_CORNERS) -j 4 --out build/records/plain | tee build/records/plain.log || status=1; \
-	signoff sim bench/outside_ci_records.toml ac_cpd step_cpd noise_cpd --corner $(CI_CORNERS) --at cpd=0.2p,1p -j 4 --out build/records/cpd | tee build/records/cpd.log || status=1; \
+	echo "make: $(RECORDS_PLAIN)"; \
+	$(RECORDS_PLAIN) | tee build/records/plain.log || status=1; \
+	echo "make: $(RECORDS_CPD)"; \
+	$(RECORDS_CPD) | tee build/records/cpd.log || status=1; \
 	$(PYTHON) -m model.records build/records --output doc || status=1; \
 	exit $$status
 

@@ -106,3 +106,7 @@ Run the script again after you change the model relations or the chosen paramete
 ## Limitations
 
 The model is linear and holds only near the operating point of the characterisation, so slewing, clipping and distortion are outside it. Every relation is one-pole up to its fit band, and poles above it are left out. The feedback string is a single pi section, so its distributed delay and the capacitive part of its series admittance are ignored. The Cc branch is taken as the only difference between the Z nodes of the two Cc states. The noise of the W buffer, of the Z-copy output and of the Cc branch resistor is not modelled, and the ccen0 noise densities are used for both Cc states. The replica half adds noise only, and its signal path is not modelled. The noise of vref is part of each half's e_n and is counted in both halves as if it were independent, although it is common to them and cancels in the differential output.
+
+## Records
+
+`make records` runs the model bench and the transistor benches at the four CI corners and then `python3 -m model.records build/records --output doc`, which fits the model at each corner and writes `doc/model_records.md` with two plots. The record compares the model with the extracted core over the photodiode capacitance (0.2, 0.5 and 1.0 pF), over the noise sweep from 1 kHz to 1 GHz and with both selects high, and it lists every pair that differs by more than 10 %. A run that is missing or failed, a line of a run's `post.log` that is not a figure and a model figure that cannot be computed are written into the record as failures, and the script then exits 1.
