@@ -19,7 +19,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc plots latchup layout-png clean
+.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc model-crossings plots latchup layout-png clean
 
 all: decks layout
 
@@ -96,6 +96,10 @@ records: setup decks layout
 	$(RECORDS_CPD) | tee build/records/cpd.log || status=1; \
 	$(PYTHON) -m model.records build/records --output doc || status=1; \
 	exit $$status
+
+# Run the model bench at the crossings, recorded in doc/crossings.md
+model-crossings: setup decks layout
+	signoff sim bench/outside_ci.toml model --corner ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j 4 --out build/model_crossings | tee build/model_crossings.log
 
 # Write doc/model_records.md again from the run folders of the last make records
 records-doc: setup
