@@ -96,6 +96,7 @@ While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one 
 | `make crossings` | ac, step and loop on the extracted core and op on the schematic, at the crossings of the ranges (`doc/crossings.md`) |
 | `make wells` | ac, step and loop on the extracted core with the inner well junctions (`doc/well_junctions.md`) |
 | `make contributions` | the noise of every device, on the schematic (`doc/noise_contributions.md`) |
+| `make model-crossings` | the model bench at the five crossings (`doc/crossings.md`) |
 | `make records` | the model against ac, step, noise and loop on the extracted core at the CI corners, over the photodiode capacitance and with both selects high (`doc/model_records.md`). `make records-doc` writes the record again from the last run. |
 | `make plots`, `make layout-png` | the datasheet's curves and the layout picture |
 

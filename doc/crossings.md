@@ -45,3 +45,16 @@ The table below is the run of `make crossings` on commit 745e9a4: ac, step and l
 | least V_DS - V_DS,sat (mV), schematic | 178 | 161 | 118 | 124 | 131 | 174 | 154 | 129 | 118 | at least 100 |
 
 Every row holds at every crossing on the extracted core. The 5 kOhm overshoot at ss_bcs_hot (8.84 %) is the one figure past the architecture's margin of 8.5 %, which is judged at the four corners of the sign-off, and with the inner well junctions as well it is 9.56 % (`make wells`, same commit, in the record of the well junctions). The bandwidth is lowest at slow_hot, 132.9 MHz at 5 kOhm against the margin of 132 MHz, and it is the same C_Zf that sets both ends, so there is no room left to trade between them.
+
+## The model at the crossings
+
+`make model-crossings` runs the model bench of `signoff/tia.toml` at the five crossings (commit 2b897cd). Each run characterises the OFCC inside the extracted core at the crossing, fits the model and runs the transistors' ac and noise benches in the same command. The model's forms and fit bands were chosen at the four corners of the sign-off, and the crossings were run on them unchanged.
+
+| Figure | ff_hot_low | sf_cold_low | fs_cold_low | ss_bcs_hot | ff_wcs_cold | Limit |
+|---|---|---|---|---|---|---|
+| bw_2k, model / extracted (MHz) | 230.3 / 236.8 | 185.4 / 188.8 | 186.3 / 189.7 | 211.5 / 216.8 | 151.1 / 152.9 | |
+| bw_5k, model / extracted (MHz) | 213.1 / 217.1 | 171.3 / 173.9 | 173.6 / 176.4 | 197.7 / 202.1 | 136.9 / 139.3 | |
+| bw_error_pct | 2.71 | 1.75 | 1.77 | 2.48 | 1.78 | at most 10 |
+| noise, model / extracted (nA) | 90.0 / 88.3 | 71.2 / 70.4 | 71.2 / 70.3 | 88.7 / 87.0 | 71.1 / 70.4 | |
+
+The row model_bw holds at every crossing, with the model 1.2 to 2.7 % under the transistors. The noise figures gate nothing.

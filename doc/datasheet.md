@@ -1,33 +1,76 @@
 # OFCC transimpedance front end, datasheet
 
-The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. The figures of every specified row, at every corner, are in the results table of the README, each marked by the netlist that made it. The rows of the specification and the curves below come from the extracted core of tia_core, with the bias block on the schematic, in the clean-clone CI runs of commits 75b6cea and 121e28d, which gave the same figures.
+The front end converts the current of a photodiode into a differential voltage for the limiting amplifier of an optical-link receiver. It is built in IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim capacitors, and runs from one 3.0 to 3.6 V rail over -40 to 85 C. Two operational floating current conveyors (OFCC) work as current-feedback transimpedance amplifiers. The main one takes the photodiode, and the replica takes a dummy capacitor, so ripple on the shared supply cancels in `outp - outn`. Two static pins select a transimpedance of 2 kOhm or 5 kOhm.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| in | input | photodiode anode, the X input of the main OFCC |
+| outn | output | W of the main OFCC |
+| outp | output | W of the replica OFCC |
+| zcm, zcr | output | Z-copy currents of the main and the replica, a quarter of each loop's error current |
+| sel2k, sel5k | input | static gain selects, 0 or vdd |
+| iref | input | 50 uA reference current into the pin |
+| vpd | input | return of the dummy capacitor, tie it to the photodiode cathode bias |
+| vdd, vss | supply | 3.0 to 3.6 V, ground |
+
+A photocurrent flowing into `in` raises `outp - outn`. The Z-copy outputs carry the loops' error currents, not the photocurrent, so a signal-strength or DC-cancellation loop must sense W.
+
+## Gain codes
+
+| sel2k | sel5k | Transimpedance at tt, 1 MHz | Cc | Use |
+|---|---|---|---|---|
+| vdd | 0 | 2.139 kOhm | enabled | 2 kOhm code |
+| 0 | vdd | 5.343 kOhm | disabled | 5 kOhm code |
+| vdd | vdd | 1.528 kOhm | enabled | not specified, see the model records |
+| 0 | 0 | loop open | disabled | characterisation only |
+
+Drive the select pins as static levels. The switches sit at the X end of each string, at the virtual ground, so their resistance does not move with the signal. The 2 kOhm switch is 2.5 times as wide as the 5 kOhm one, so the switch resistance cancels in the 5:2 ratio, which needs no trim. The transimpedance includes the switch, about 7 % above the nominal resistor. The figures of the first two codes are from the ac bench on the extracted core (`signoff run signoff/tia.toml` in the CI run named under Performance), and that of the third code is from `make records` (doc/model_records.md).
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| supply vdd | 3.0 to 3.6 V, 3.3 V typical |
+| temperature | -40 to 85 C |
+| reference current iref | 50 uA into the pin |
+| photodiode capacitance | 0.5 pF, fixed over corners, and the dummy is drawn to match it |
+| photodiode leakage | 100 MOhm to vpd |
+| output load | the limiting stage through 2 pF AC coupling (2 us), about 0.2 pF of pair input and 20 fF of wiring on each output |
+| Z-copy load | 10 kOhm to a quiet 1.5 V |
+| select pin drive | static, through at most 1 kOhm |
+
+The corners of the sign-off are these:
+
+| Corner | MOS | Passives | Supply | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 27 C |
+| slow_cold | ss | wcs | 3.0 V | -40 C |
+| slow_hot | ss | wcs | 3.0 V | 85 C |
+| fast_hot | ff | bcs | 3.6 V | 85 C |
 
 ## Operation
 
-Each half is an operational floating current conveyor (OFCC) closed as a current-feedback transimpedance amplifier. The photocurrent enters X, the low-impedance input of the class-AB translinear follower. The output pair of that follower passes the X current into two cascoded mirrors, whose outputs meet at the high-impedance Z node. A class-AB buffer copies Z to W, and the feedback string returns W to X. The loop crossover is set by the feedback resistance and the Z capacitance, so the bandwidth changes little between the two gain settings.
+Each half is an OFCC closed as a current-feedback transimpedance amplifier. The photocurrent enters X, the low-impedance input of the class-AB translinear follower. The output pair of that follower passes the X current into two cascoded mirrors, whose outputs meet at the high-impedance Z node. A class-AB buffer copies Z to W, and the feedback string returns W to X. The loop crossover is set by the feedback resistance and the Z capacitance, so the bandwidth changes little between the two gain settings.
 
-The main half takes the photodiode, and the replica half takes a cap_cmim dummy of the same 0.5 pF. Ripple on vdd and common-mode disturbances reach both halves alike and cancel in `outp - outn`. A photocurrent flowing into `in` raises `outp - outn`.
+Feed 50 uA into `iref`. The bias block mirrors it into every OFCC current source through cascoded lines, with the nmos lines referred to vss and the pmos lines referred and decoupled to vdd. vref, the Y voltage of both halves, comes from a copy of the follower stack and tracks the centre of the X window over process and temperature.
 
-| Gain code | sel2k | sel5k | Transimpedance |
-|---|---|---|---|
-| 2 kOhm | vdd | 0 | 2 kOhm string and its switch, Cc enabled |
-| 5 kOhm | 0 | vdd | 5 kOhm string and its switch |
-| both | vdd | vdd | about 1.43 kOhm, not specified |
-| open | 0 | 0 | loop open, for characterisation only |
+The Z node of each OFCC carries a cap_cmim of 10.6 um square (170 fF) in series with a 1.67 kOhm rppd. The resistor puts a zero near 560 MHz that offsets the pole of the photodiode capacitance at X, which is what limits the damping of the 5 kOhm loop at fast_hot. In the 2 kOhm code a further 200 fF (Cc) is switched onto Z through a 1.25 kOhm rppd, which gives Cc about the same zero, so both loops keep a similar margin. Because the resistors and capacitors move together with the passive corner, the zeros stay near a fixed multiple of the crossover.
 
-Drive the select pins as static levels. The switches sit at the X end of each string, at the virtual ground, so their resistance does not move with the signal. The 2 kOhm switch is 2.5 times as wide as the 5 kOhm one, so the switch resistance cancels in the 5:2 gain ratio, which needs no trim.
+## Performance
 
-## Bias
+Every figure below says what it was simulated on. "extracted" is the core of tia_core as Magic extracted it, with the bias block, the dummy and the well junctions of tia_top on the schematic, in the clean-clone CI run of commit CI_RUN (`bash .ci/run` with an empty HOME, exit 0). "schematic" is the same run's configuration that keeps the netlist, and "model" is the OFCC model fitted by the model bench of that run at the same corner. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
 
-Feed 50 uA into `iref`. The bias block mirrors it into every OFCC current source through cascoded lines, with the nmos lines referred to vss and the pmos lines referred and decoupled to vdd. vref, the Y voltage of both halves, comes from a copy of the follower stack and tracks the centre of the X window over process and temperature. Tie `vpd`, the return of the dummy, to the photodiode cathode bias.
+| Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+RESULTS_TABLE
 
-## Compensation
-
-The Z node of each OFCC carries a cap_cmim of 10.6 um square (170 fF) in series with a 1.67 kOhm rppd. The resistor puts a zero near 560 MHz (kit values of the rppd and cap_cmim at typical) that offsets the pole of the photodiode capacitance at X, which is what limits the damping of the 5 kOhm loop at fast_hot. In the 2 kOhm setting a further 200 fF (Cc) is switched onto Z through a 1.25 kOhm rppd, which gives Cc about the same zero, so both loops keep a similar margin on the extracted core (61.7 deg or more at every corner). Because the resistors and capacitors move together with the passive corner, the zeros stay near a fixed multiple of the crossover.
+Figures in bold miss a stretch row, which gates nothing. The model rows are the project's own and gate nothing, except bw_error_pct, which is the specification's row model_bw. The figures of the model against photodiode capacitances from 0.2 to 1 pF, over the noise sweep and for the third gain code are in doc/model_records.md, with every disagreement over 10 % listed. The model's overshoot runs high there (by up to 4.9 points at fast_hot before the model's X port was given its inductance, see that record's run), and its noise density misses by up to 34 % near 1 MHz, so use the model for bandwidth and the transistor figures for damping and noise.
 
 ## Curves
 
-The transimpedance of `outp - outn` against frequency, at both settings and all four corners, from the ac bench on the extracted core (CI run of commit 75b6cea):
+The transimpedance of `outp - outn` against frequency, at both codes and all four corners, from the ac bench on the extracted core (CI run of commit CI_RUN):
 
 ![Transimpedance](transimpedance.png)
 
@@ -35,9 +78,29 @@ The response of `outp - outn` to a 20 uA photocurrent step with 100 ps edges, fr
 
 ![Step response](step.png)
 
+The input-referred noise density at 5 kOhm, from the noise bench on the extracted core (the same run):
+
+![Noise density](noise_density.png)
+
+The rejection of ripple on vdd at `outp - outn`, from the psrr bench on the extracted core, worst mismatch sample first run of each corner (the same run, sample 1):
+
+![Supply rejection](supply_rejection.png)
+
+## Using the model
+
+`model/` holds the OFCC's port relations, fitted at each corner to a characterisation that the model bench makes on the extracted core. You can load a characterisation and ask it for any code and photodiode capacitance:
+
+```
+import model
+params = model.fit(model.read_characterisation("build/signoff/tia/spec/model/tt/characterisation.json"))
+print(model.bandwidth(params, "5k", c_pd=0.7e-12) / 1e6, "MHz")
+```
+
+`model/README.md` gives the relations, the fits and the accuracy at nine corners.
+
 ## Layout
 
-The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea:
+The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit CI_RUN. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea, which the layout script has drawn unchanged since:
 
 ![Layout of tia_core](layout.png)
 
@@ -45,8 +108,8 @@ Place the bias block near the core and keep vref, the bias lines and the W-to-st
 
 ## Crossings and mismatch
 
-The short benches were also run outside CI at five crossings of the ranges, on the schematic and again on the extracted core, with the results in `doc/crossings.md`. Every row holds there on the extracted core. The 5 kOhm overshoot at ss MOS with bcs passives, 85 C and 3.0 V is the closest figure, 8.8 %, and 9.6 % with the n-well junctions of the inner nodes as well (`doc/well_junctions.md`). The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`, on the schematic before the core was drawn.
+The short benches were also run outside CI at five crossings of the ranges, on the schematic and again on the extracted core, with the results in `doc/crossings.md`. Every row holds there on the extracted core. The 5 kOhm overshoot at ss MOS with bcs passives, 85 C and 3.0 V is the closest figure, 8.8 %, and 9.6 % with the n-well junctions of the inner nodes as well (`doc/well_junctions.md`). The model bench was run at the crossings too (`make model-crossings`, also in `doc/crossings.md`). The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`, on the schematic before the core was drawn.
 
 ## Limits of this version
 
-The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The model of the OFCC is not built, and the stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners. All of these are listed in `signoff/pending`. The version has no DC photocurrent cancellation and no signal-strength output.
+The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. The version has no DC photocurrent cancellation and no signal-strength output. At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.
