@@ -66,7 +66,7 @@ Every figure below says what it was simulated on. "extracted" is the core of tia
 |---|---|---|---|---|---|---|
 RESULTS_TABLE
 
-Figures in bold miss a stretch row, which gates nothing. The model rows are the project's own and gate nothing, except bw_error_pct, which is the specification's row model_bw. The figures of the model against photodiode capacitances from 0.2 to 1 pF, over the noise sweep and for the third gain code are in doc/model_records.md, with every disagreement over 10 % listed. The model's overshoot runs high there (by up to 4.9 points at fast_hot before the model's X port was given its inductance, see that record's run), and its noise density misses by up to 34 % near 1 MHz, so use the model for bandwidth and the transistor figures for damping and noise.
+Figures in bold miss a stretch row, which gates nothing. The model rows are the project's own and gate nothing, except bw_error_pct, which is the specification's row model_bw. The figures of the model against photodiode capacitances from 0.2 to 1 pF, over the noise sweep and for the third gain code are in doc/model_records.md, with every disagreement over 10 % listed. There the model's overshoot is within 1.1 points of the step bench and its bandwidth within 3.7 %, while its noise density is up to 20 % high below 100 kHz, where the noise of vref, which is common to both halves and cancels in `outp - outn`, is counted in each half. Use the transistor figures for noise.
 
 ## Curves
 
