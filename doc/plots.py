@@ -95,6 +95,21 @@ def noise_density(run, output, view):
     single(run, "noise", "noise", trace, frame, "Input-referred noise density", output, view)
 
 
+def worst_sample(run, corner, frequency=10e6):
+    """The psrr plots of the mismatch sample with the least rejection at 10 MHz."""
+    paths = sorted((run / "psrr").glob(f"{corner}_sample_*/psrr.raw")) or [run / "psrr" / corner / "psrr.raw"]
+    worst, chosen = None, None
+    for path in paths:
+        plots = raw.read(path)
+        rejection = min(-20 * np.log10(np.abs(np.interp(frequency, plot.scale.real,
+                                                        np.abs(plot["v(outp)"] - plot["v(outn)"]))))
+                        for plot in plots[1::2])
+        if worst is None or rejection < worst:
+            worst, chosen = rejection, plots
+    print(f"plots: psrr at {corner}, worst of {len(paths)} runs, {worst:.1f} dB at 10 MHz")
+    return chosen
+
+
 def supply_rejection(run, output, view):
     def frame(axis):
         axis.set_xlabel("ripple frequency on vdd (Hz)")
@@ -103,15 +118,16 @@ def supply_rejection(run, output, view):
         axis.grid(True, which="both", alpha=0.3)
 
     figure, axis = plt.subplots(figsize=(5.6, 3.6))
-    for corner in CORNERS:
-        plots = raw.read(run / "psrr" / corner / "psrr.raw")
+    for index, corner in enumerate(CORNERS):
+        plots = worst_sample(run, corner)
         for operating, analysis in zip(plots[0::2], plots[1::2]):
             setting = "2k" if np.real(operating["v(sel2k)"][0]) > 1 else "5k"
             axis.semilogx(analysis.scale, -20 * np.log10(np.abs(analysis["v(outp)"] - analysis["v(outn)"])),
-                          label=f"{corner}, {setting}Ohm", linestyle="-" if setting == "2k" else "--")
+                          label=f"{corner}, {setting}Ohm", color=f"C{index}",
+                          linestyle="-" if setting == "2k" else "--")
     frame(axis)
     axis.legend(fontsize=7, ncol=2)
-    axis.set_title(f"Supply rejection, {view}", fontsize=10)
+    axis.set_title(f"Supply rejection, worst mismatch sample, {view}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"plots: wrote {output}")

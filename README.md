@@ -30,9 +30,9 @@ A photocurrent into `in` raises `outp - outn` by the transimpedance. Both output
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 121e28d (`bash .ci/run` with an empty HOME, exit 0), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the schematic bias block in every bench. The CI run of commit 75b6cea, on the same circuit and layout, gave the same figures to every printed digit. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner. The column "netlist" says what each figure was simulated on.
+The table is the datasheet's. Its figures come from the clean-clone CI run of commit 1ea36d5 (`bash .ci/run` with an empty HOME, exit 0), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the schematic bias block in every bench, and the model bench fitted the OFCC model at each corner. The circuit and layout are those of commit 121e28d, whose CI run gave the same transistor figures to every printed digit. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner. The column "source" says whether a figure comes from the extracted core, the schematic or the model.
 
-| Row | Limit | Netlist | tt | slow_cold | slow_hot | fast_hot |
+| Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
 | ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | extracted | 2.498 | 2.499 | 2.497 | 2.496 |
 | bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 191.9 | 144.3 | 139.0 | 249.3 |
@@ -49,13 +49,19 @@ The figures below come from the clean-clone CI run of commit 121e28d (`bash .ci/
 | worst phase margin of four loops (deg) | at least 45 | extracted | 66.9 | 69.7 | 68.0 | 61.7 |
 | THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.3 | **-39.4** | -62.2 |
 | noise, stretch (nA rms) | at most 70 | extracted | **79.9** | 68.7 | **84.9** | **88.8** |
+| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.90 | 1.87 | 1.84 | 2.70 |
+| bandwidth, 2 kOhm (MHz), project row | | model | 188.2 | 142.3 | 136.8 | 242.6 |
+| bandwidth, 5 kOhm (MHz), project row | | model | 175.2 | 133.8 | 130.5 | 224.5 |
+| ratio, project row | | model | 2.498 | 2.499 | 2.497 | 2.496 |
+| input-referred noise, 5 kOhm (nA rms), project row | | model | 80.9 | 68.9 | 84.7 | 90.9 |
 | 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
 | least V_DS - V_DS,sat, project row (mV) | at least 100 | schematic | 178 | 161 | 118 | 124 |
-| model bandwidth error (%) | at most 10 | not built | | | | |
 
-Figures in bold miss a stretch row, which gates nothing. Both stretch rows are listed in `signoff/pending` with the model row, which is not built yet. The specification asks for supply rejection, offset and power on the schematic. They are taken here on the extracted core, which holds those rows to the same limits. The core alone is bench core of `signoff/tia_core.toml`, and the headroom row is judged in `signoff/tia_headroom.toml` on the schematic, because its bench probes devices by name. In that run `signoff/tia.toml` ended SIGNOFF OPEN, with model_bw as its only open item, and both planted faults were caught. `signoff/tia_core.toml` (DRC, LVS, the core's row and the layout fault) and `signoff/tia_headroom.toml` ended SIGNOFF PASS.
+Figures in bold miss a stretch row, which gates nothing, and both stretch rows are listed in `signoff/pending`. The model's rows marked "project row" gate nothing, and bw_error_pct is the specification's row model_bw, the worse of the two codes' errors. The specification asks for supply rejection, offset and power on the schematic. They are taken here on the extracted core, which holds those rows to the same limits. The core alone is bench core of `signoff/tia_core.toml`, and the headroom row is judged in `signoff/tia_headroom.toml` on the schematic, because its bench probes devices by name. In that run all three configurations ended SIGNOFF PASS: `signoff/tia.toml` with both planted circuit faults caught (the swapped switches by the ratio row and Cc at twice its area by bw_2k), `signoff/tia_core.toml` with DRC, LVS, the core's row and the layout fault, and `signoff/tia_headroom.toml`.
 
 signoff prints "met on the schematic" beside every row of `signoff/tia.toml`, because the bias block has no layout. Each run's `cells.spice` holds tia_core as Magic extracted it, and `signoff/pending` lists the label as a tool item.
+
+The model predicts the bandwidth of both codes 1.4 to 2.7 % under the transistors at the four corners and 1.2 to 2.7 % under them at the five crossings (`make model-crossings`, `doc/crossings.md`). `make records` compares it with the extracted core over photodiode capacitances of 0.2 to 1 pF, over the noise sweep and with both selects high (`doc/model_records.md`): bandwidth within 3.7 % and overshoot within 1.1 points everywhere, while its noise density is up to 20 % high below 100 kHz, which `signoff/pending` lists.
 
 The margins that the architecture budgets hold on the extracted core at every corner: bandwidth at least 132 MHz, noise at most 90 nA, overshoot at most 8.5 % and phase margin at least 55 deg. The bandwidth margin is the tightest (132.9 MHz at slow_hot, 5 kOhm). At the crossings of the ranges, run outside CI, every row holds, and the 5 kOhm overshoot at ss_bcs_hot (8.84 %, or 9.56 % with the inner well junctions) is the one figure past a margin (`doc/crossings.md`, `doc/well_junctions.md`).
 
@@ -86,7 +92,7 @@ make check
 | `signoff/tia_core.toml` | analog | DRC and LVS of the drawn core, its 5 kOhm bandwidth extracted, and the planted layout fault |
 | `signoff/tia_headroom.toml` | models | the project's headroom row on the schematic |
 
-`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit 121e28d took 11.2 minutes, of which the spec check of `signoff/tia.toml` took 582 s. DRC of the core took 9 s and LVS 2 s in that run.
+`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit 1ea36d5 took 10.4 minutes, of which the spec check of `signoff/tia.toml` took 532 s and its two faults 15 s. DRC of the core took 5 s and LVS 2 s in that run.
 
 While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Add `CONFIG=signoff/tia_headroom.toml` for the op bench. These runs are made outside CI and recorded in `doc/`:
 
@@ -158,7 +164,7 @@ sel5k alone gives 5 kOhm and sel2k alone gives 2 kOhm. Both high give about 1.43
 
 ## Open items
 
-`signoff/pending` lists every figure not yet met and every part not yet built, with its reason, and CI prints it at the end of every run. Besides the model and its fault, it holds the two stretch rows that are missed, and three items where the sign-off or the kit cannot serve the design:
+`signoff/pending` lists every figure not yet met and every part not yet built, with its reason, and CI prints it at the end of every run. It holds the model's noise split, which is ill-posed (see `model/README.md`), the two stretch rows that are missed, and three items where the sign-off or the kit cannot serve the design:
 
 - LU.b. The kit's deck passes an N+ area that only touches the ties grown by 20 um, so `layout/latchup.py` measures every point of N+ active outside NWell on the drawn core and fails unless none lies more than 20 um from a tie. It runs in `make check` and is tested on small drawn cases in `tests/test_latchup.py`. The worst point of the drawn core lies 12.35 um from a tie.
 - The n-well junctions, which the extraction leaves out (see Layout).

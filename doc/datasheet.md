@@ -60,17 +60,38 @@ The Z node of each OFCC carries a cap_cmim of 10.6 um square (170 fF) in series 
 
 ## Performance
 
-Every figure below says what it was simulated on. "extracted" is the core of tia_core as Magic extracted it, with the bias block, the dummy and the well junctions of tia_top on the schematic, in the clean-clone CI run of commit CI_RUN (`bash .ci/run` with an empty HOME, exit 0). "schematic" is the same run's configuration that keeps the netlist, and "model" is the OFCC model fitted by the model bench of that run at the same corner. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
+Every figure below says what it was simulated on. "extracted" is the core of tia_core as Magic extracted it, with the bias block, the dummy and the well junctions of tia_top on the schematic, in the clean-clone CI run of commit 1ea36d5 (`bash .ci/run` with an empty HOME, exit 0). "schematic" is the netlist as drawn in `ip/`, judged by `signoff/tia_headroom.toml` in the same run, and "model" is the OFCC model that the model bench of that run fitted at the same corner. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | extracted | 2.498 | 2.499 | 2.497 | 2.496 |
+| bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 191.9 | 144.3 | 139.0 | 249.3 |
+| bandwidth, 5 kOhm (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
+| input-referred noise, 5 kOhm (nA rms) | at most 100 | extracted | 79.9 | 68.7 | 84.9 | 88.8 |
+| settling to 1 %, 2 kOhm (ns) | at most 15 | extracted | 3.26 | 5.16 | 4.95 | 4.71 |
+| settling to 1 %, 5 kOhm (ns) | at most 15 | extracted | 4.90 | 5.20 | 4.79 | 5.08 |
+| overshoot, 2 kOhm (%) | at most 10 | extracted | 0.85 | 0.00 | 0.00 | 6.82 |
+| overshoot, 5 kOhm (%) | at most 10 | extracted | 1.28 | 0.00 | 0.29 | 7.31 |
+| 10 MHz supply rejection (dB) | at least 30 | extracted | 51.8 | 41.6 | 40.1 | 46.8 |
+| differential offset, 5 kOhm (mV) | at most 40 | extracted | 18.0 | 19.4 | 18.3 | 17.1 |
+| power at 3.3 V, 27 C (mW) | at most 20 | extracted | 4.54 | | | |
+| PRBS7 eye at the limiting stage (%) | at least 50 | extracted | 98.1 | 97.5 | 97.1 | 96.1 |
+| worst phase margin of four loops (deg) | at least 45 | extracted | 66.9 | 69.7 | 68.0 | 61.7 |
+| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.3 | **-39.4** | -62.2 |
+| noise, stretch (nA rms) | at most 70 | extracted | **79.9** | 68.7 | **84.9** | **88.8** |
+| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.90 | 1.87 | 1.84 | 2.70 |
+| bandwidth, 2 kOhm (MHz), project row | | model | 188.2 | 142.3 | 136.8 | 242.6 |
+| bandwidth, 5 kOhm (MHz), project row | | model | 175.2 | 133.8 | 130.5 | 224.5 |
+| ratio, project row | | model | 2.498 | 2.499 | 2.497 | 2.496 |
+| input-referred noise, 5 kOhm (nA rms), project row | | model | 80.9 | 68.9 | 84.7 | 90.9 |
+| 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
+| least V_DS - V_DS,sat, project row (mV) | at least 100 | schematic | 178 | 161 | 118 | 124 |
 
 Figures in bold miss a stretch row, which gates nothing. The model rows are the project's own and gate nothing, except bw_error_pct, which is the specification's row model_bw. The figures of the model against photodiode capacitances from 0.2 to 1 pF, over the noise sweep and for the third gain code are in doc/model_records.md, with every disagreement over 10 % listed. There the model's overshoot is within 1.1 points of the step bench and its bandwidth within 3.7 %, while its noise density is up to 20 % high below 100 kHz, where the noise of vref, which is common to both halves and cancels in `outp - outn`, is counted in each half. Use the transistor figures for noise.
 
 ## Curves
 
-The transimpedance of `outp - outn` against frequency, at both codes and all four corners, from the ac bench on the extracted core (CI run of commit CI_RUN):
+The transimpedance of `outp - outn` against frequency, at both codes and all four corners, from the ac bench on the extracted core (CI run of commit 1ea36d5):
 
 ![Transimpedance](transimpedance.png)
 
@@ -82,7 +103,7 @@ The input-referred noise density at 5 kOhm, from the noise bench on the extracte
 
 ![Noise density](noise_density.png)
 
-The rejection of ripple on vdd at `outp - outn`, from the psrr bench on the extracted core, worst mismatch sample first run of each corner (the same run, sample 1):
+The rejection of ripple on vdd at `outp - outn`, from the psrr bench on the extracted core, for the mismatch sample with the least rejection at 10 MHz at each corner (the same run):
 
 ![Supply rejection](supply_rejection.png)
 
@@ -100,7 +121,7 @@ print(model.bandwidth(params, "5k", c_pd=0.7e-12) / 1e6, "MHz")
 
 ## Layout
 
-The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit CI_RUN. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea, which the layout script has drawn unchanged since:
+The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit 1ea36d5. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea, which the layout script has drawn unchanged since:
 
 ![Layout of tia_core](layout.png)
 
