@@ -332,14 +332,14 @@ in the CI run that the README names.
        alpha stays one-pole and now fits a gain of 1.02. Overshoot at fast_hot 5.9 and 6.8 % against
        6.8 and 7.3 %, peaking 0.05 and 0.09 dB, margin 60.4 deg. The form was chosen on the four CI
        corners. The five crossings were printed beside them while it was chosen, so they are not held out.
-     - ``tests/test_model.py``, model bench at every corner, ``make model-records``
+     - ``tests/test_model.py``, model bench at every corner, ``make records`` (doc/model_records.md)
    * - M2
      - The fit band that met the row (worst 4.7 %) was chosen on the corners that judge it. Across bands
        the worst error ranged from 4.7 to 9.7 % on those corners and up to 13.7 % on the crossings.
      - risks model_bw
      - After M1 the bandwidth error is -1.2 to -2.7 % at all nine corners. The bands and how they were
        chosen are written in ``model/README.md``.
-     - model bench at every corner in CI, the model at the crossings (doc/model_records.md)
+     - model bench at every corner in CI, ``make model-crossings`` (doc/crossings.md)
    * - M3
      - The noise split into e_n, i_nx and i_nz clamps a negative square at 32 to 70 of 121 frequencies,
        and sets i_nz to zero from 180 kHz to 10 MHz at tt, because the three sources are correlated. The

@@ -26,7 +26,7 @@ A photocurrent flowing into `in` raises `outp - outn`. The Z-copy outputs carry 
 | vdd | vdd | 1.528 kOhm | enabled | not specified, see the model records |
 | 0 | 0 | loop open | disabled | characterisation only |
 
-Drive the select pins as static levels. The switches sit at the X end of each string, at the virtual ground, so their resistance does not move with the signal. The 2 kOhm switch is 2.5 times as wide as the 5 kOhm one, so the switch resistance cancels in the 5:2 ratio, which needs no trim. The transimpedance includes the switch, about 7 % above the nominal resistor. The figures of the first two codes are from the ac bench on the extracted core (`signoff run signoff/tia.toml` in the CI run named under Performance), and that of the third code is from `make records` (doc/model_records.md).
+Drive the select pins as static levels. The switches sit at the X end of each string, at the virtual ground, so their resistance does not move with the signal. The 2 kOhm switch is 2.5 times as wide as the 5 kOhm one, so the switch resistance cancels in the 5:2 ratio, which needs no trim. The transimpedance includes the switch, about 7 % above the nominal resistor. The figures of the first two codes are from the ac bench on the extracted core (`signoff run signoff/tia.toml` in the CI run named under Performance), and that of the third code is from its ac run on the extracted core in `make records` on commit 2b897cd (doc/model_records.md), where the third code keeps at least 55 deg of margin and 196 MHz of bandwidth at every corner.
 
 ## Operating conditions
 
