@@ -20,6 +20,12 @@ def analyses(path, kind):
     return [plot for plot in raw.read(path) if plot.kind == kind]
 
 
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"plots: wrote {output}")
+
+
 def panels(run, bench, kind, trace, frame, title, output, view):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
     for corner in CORNERS:
@@ -29,9 +35,7 @@ def panels(run, bench, kind, trace, frame, title, output, view):
     frame(axes)
     axes[1].legend(fontsize=8)
     figure.suptitle(f"{title}, {view}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    print(f"plots: wrote {output}")
+    save(figure, output)
 
 
 def transimpedance(run, output, view):
@@ -77,9 +81,7 @@ def single(run, bench, kind, trace, frame, title, output, view):
     frame(axis)
     axis.legend(fontsize=8)
     axis.set_title(f"{title}, {view}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    print(f"plots: wrote {output}")
+    save(figure, output)
 
 
 def noise_density(run, output, view):
@@ -128,9 +130,7 @@ def supply_rejection(run, output, view):
     frame(axis)
     axis.legend(fontsize=7, ncol=2)
     axis.set_title(f"Supply rejection, worst mismatch sample, {view}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    print(f"plots: wrote {output}")
+    save(figure, output)
 
 
 def main():

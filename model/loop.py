@@ -6,6 +6,8 @@ import numpy as np
 from scipy.linalg import expm, svd
 from scipy.optimize import brentq
 
+from measure import MeasureError, figures
+
 from . import ModelError
 from .network import network_of
 from .ofcc import laplace
@@ -167,23 +169,11 @@ def bandwidth(params, setting, c_pd=None, r_pd=None):
 
 
 def _minus_3db(frequency, magnitude, reference):
-    level = float(np.exp(np.interp(np.log(reference), np.log(frequency), np.log(magnitude))))
-    limit = level / np.sqrt(2)
-    above = np.nonzero(frequency > reference)[0]
-    below = above[magnitude[above] < limit]
-    if below.size == 0:
-        raise ModelError(f"the model response never falls 3 dB below its {reference:g} Hz "
-                         f"value up to {frequency[-1]:g} Hz")
-    index = below[0]
-
-    # interpolate in dB against log f, as measure.figures does
-    if frequency[index - 1] < reference:
-        low_frequency, low_level = reference, level
-    else:
-        low_frequency, low_level = frequency[index - 1], magnitude[index - 1]
-    decibels = 20 * np.log10([low_level, magnitude[index]])
-    share = (decibels[0] - 20 * np.log10(limit)) / (decibels[0] - decibels[1])
-    return float(np.exp(np.log(low_frequency) + share * np.log(frequency[index] / low_frequency)))
+    """The ac bench's own -3 dB measurement, so the model and the transistors are read alike."""
+    try:
+        return figures.bandwidth(frequency, magnitude, reference)
+    except MeasureError as error:
+        raise ModelError(f"the model response: {error}") from None
 
 
 def ratio(params):
