@@ -30,7 +30,7 @@ A photocurrent into `in` raises `outp - outn` by the transimpedance. Both output
 
 ## Results
 
-The table is the datasheet's. Its figures come from the clean-clone CI run of commit 1ea36d5 (`bash .ci/run` with an empty HOME, exit 0), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the schematic bias block in every bench, and the model bench fitted the OFCC model at each corner. The circuit and layout are those of commit 121e28d, whose CI run gave the same transistor figures to every printed digit. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner. The column "source" says whether a figure comes from the extracted core, the schematic or the model.
+The table is the datasheet's. Its figures come from the clean-clone CI run of commit 92672e7 (`bash .ci/run` with an empty HOME, exit 0), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the schematic bias block in every bench, and the model bench fitted the OFCC model at each corner. The circuit and layout are those of commit 121e28d, whose CI run gave the same transistor figures to every printed digit. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner. The column "source" says whether a figure comes from the extracted core, the schematic or the model.
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ make check
 | `signoff/tia_core.toml` | analog | DRC and LVS of the drawn core, its 5 kOhm bandwidth extracted, and the planted layout fault |
 | `signoff/tia_headroom.toml` | models | the project's headroom row on the schematic |
 
-`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit 1ea36d5 took 10.4 minutes, of which the spec check of `signoff/tia.toml` took 532 s and its two faults 15 s. DRC of the core took 5 s and LVS 2 s in that run.
+`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit 92672e7 took 10.4 minutes, of which the spec check of `signoff/tia.toml` took 517 s and its two faults 14 s. DRC of the core took 5 s and LVS 2 s in that run.
 
 While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Add `CONFIG=signoff/tia_headroom.toml` for the op bench. These runs are made outside CI and recorded in `doc/`:
 

@@ -60,7 +60,7 @@ The Z node of each OFCC carries a cap_cmim of 10.6 um square (170 fF) in series 
 
 ## Performance
 
-Every figure below says what it was simulated on. "extracted" is the core of tia_core as Magic extracted it, with the bias block, the dummy and the well junctions of tia_top on the schematic, in the clean-clone CI run of commit 1ea36d5 (`bash .ci/run` with an empty HOME, exit 0). "schematic" is the netlist as drawn in `ip/`, judged by `signoff/tia_headroom.toml` in the same run, and "model" is the OFCC model that the model bench of that run fitted at the same corner. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
+Every figure below says what it was simulated on. "extracted" is the core of tia_core as Magic extracted it, with the bias block, the dummy and the well junctions of tia_top on the schematic, in the clean-clone CI run of commit 92672e7 (`bash .ci/run` with an empty HOME, exit 0). "schematic" is the netlist as drawn in `ip/`, judged by `signoff/tia_headroom.toml` in the same run, and "model" is the OFCC model that the model bench of that run fitted at the same corner. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Figures in bold miss a stretch row, which gates nothing. The model rows are the 
 
 ## Curves
 
-The transimpedance of `outp - outn` against frequency, at both codes and all four corners, from the ac bench on the extracted core (CI run of commit 1ea36d5):
+The transimpedance of `outp - outn` against frequency, at both codes and all four corners, from the ac bench on the extracted core (CI run of commit 92672e7):
 
 ![Transimpedance](transimpedance.png)
 
@@ -121,7 +121,7 @@ print(model.bandwidth(params, "5k", c_pd=0.7e-12) / 1e6, "MHz")
 
 ## Layout
 
-The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit 1ea36d5. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea, which the layout script has drawn unchanged since:
+The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit 92672e7. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea, which the layout script has drawn unchanged since:
 
 ![Layout of tia_core](layout.png)
 
