@@ -86,6 +86,6 @@ The figures come from `signoff sim signoff/tia.toml model --corner C` on the ext
 | Failure | Cause | Fix |
 |---|---|---|
 | The transistors' 5 kOhm bandwidth read 137.6 MHz at slow_hot in the model bench, against 132.9 MHz from the ac bench | The decks that the model bench writes kept their own `.param vdd=3.3` after the corner's header, so every corner ran at 3.3 V. | The bench states the corner's parameters again just before `.control`, as signoff does with its own decks. |
-| bw_error_pct of 11.7 % at fast_hot (model 220 MHz against 249 MHz at 2 kOhm) with every relation fitted from 1 kHz to 3 GHz | The current gain alpha has a second pole near 500 MHz and peaks near 100 MHz. A one-pole fit over the whole band missed the phase at the crossover, which cost 7 to 11 % of bandwidth when only alpha was taken from its fit and every other relation from the measured data. | First the port RCs and the gains were fitted from 10 MHz to 1 GHz, which met the row at every corner (worst +8.4 % at slow_cold) but gave a C_X of 55 to 79 fF, because the X port's impedance rises above 300 MHz. Now the port RCs keep the whole band and the gains are fitted from a quarter to three times their setting's bandwidth, which gives -4.7 to +3.3 %. |
+| bw_error_pct of 11.7 % at fast_hot (model 220 MHz against 249 MHz at 2 kOhm) with every relation fitted from 1 kHz to 3 GHz | The current gain alpha has a second pole near 500 MHz and peaks near 100 MHz. A one-pole fit over the whole band missed the phase at the crossover, which cost 7 to 11 % of bandwidth when only alpha was taken from its fit and every other relation from the measured data. | First the port RCs and the gains were fitted from 10 MHz to 1 GHz, which met the row at every corner (worst +8.4 % at slow_cold) but gave a C_X of 55 to 79 fF, because the X port's impedance rises above 300 MHz. Then the port RCs kept the whole band and the gains were fitted from a quarter to three times their setting's bandwidth, which gave -4.7 to +3.3 % (commit bfa78ed). After the review of the model (M1 in the design review) the X port carries the follower's inductance and is fitted from 20 MHz to 1 GHz, and the clean-clone CI run of commit 92672e7 gives 1.84 to 2.70 % at the four corners. |
 | Half-size C_Zf, first choice of the model fault, stalled the loop bench at fast_hot | The operating point failed under both gmin and source stepping, and the transient operating point had not finished after 20 min. A fault that runs into the time-out at every corner would stall CI. | The model fault is Cc at twice its area, caught by bw_2k on the ac bench. |
 | LVS of the core failed when the Cc plate was enlarged or R_zf shortened in `layout/tia_core.py` | The plate via onto Cc sits at the head of R_zf with a Metal5 island under it. A larger plate or a moved head put that island inside the Metal5 bottom plate of Cc, which shorted Z to the Cc plate. | The enlarged Cc of the fault keeps its right edge where it is and grows to the left. Any later change of C_Zf, Cc or R_zf must keep the plate vias off the bottom plates. |
