@@ -61,7 +61,7 @@ Figures in bold miss a stretch row, which gates nothing, and both stretch rows a
 
 signoff prints "met on the schematic" beside every row of `signoff/tia.toml`, because the bias block has no layout. Each run's `cells.spice` holds tia_core as Magic extracted it, and `signoff/pending` lists the label as a tool item.
 
-The model predicts the bandwidth of both codes 1.4 to 2.7 % under the transistors at the four corners and 1.2 to 2.7 % under them at the five crossings (`make model-crossings`, `doc/crossings.md`). `make records` compares it with the extracted core over photodiode capacitances of 0.2 to 1 pF, over the noise sweep and with both selects high (`doc/model_records.md`): bandwidth within 3.7 % and overshoot within 1.1 points everywhere, while its noise density is up to 20 % high below 100 kHz, which `signoff/pending` lists.
+The model predicts the bandwidth of both codes 1.4 to 2.7 % under the transistors at the four corners and 1.2 to 2.7 % under them at the five crossings (`make model-crossings`, `doc/crossings.md`). `make records` on commit 2b897cd compares it with the extracted core over photodiode capacitances of 0.2 to 1 pF, over the noise sweep and with both selects high (`doc/model_records.md`): bandwidth within 3.7 % and overshoot within 1.1 points everywhere, while its noise density is up to 20 % high below 100 kHz, which `signoff/pending` lists.
 
 The margins that the architecture budgets hold on the extracted core at every corner: bandwidth at least 132 MHz, noise at most 90 nA, overshoot at most 8.5 % and phase margin at least 55 deg. The bandwidth margin is the tightest (132.9 MHz at slow_hot, 5 kOhm). At the crossings of the ranges, run outside CI, every row holds, and the 5 kOhm overshoot at ss_bcs_hot (8.84 %, or 9.56 % with the inner well junctions) is the one figure past a margin (`doc/crossings.md`, `doc/well_junctions.md`).
 
