@@ -32,13 +32,16 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # Write the generated bench files
-decks: bench/prbs7.spice bench/op.sp
+decks: bench/prbs7.spice bench/op.sp bench/tia_top_open.spice
 
 bench/prbs7.spice: bench/prbs7.py
 	cd bench && python3 prbs7.py
 
 bench/op.sp: bench/op_deck.py $(wildcard ip/*.spice)
 	cd bench && python3 op_deck.py
+
+bench/tia_top_open.spice: bench/open_top.py ip/tia_top.spice
+	cd bench && python3 open_top.py
 
 # Draw the core
 layout: build/layout/tia_core.gds

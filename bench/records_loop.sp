@@ -1,6 +1,6 @@
 * OFCC front end, loop gain of both loops with both selects high
 
-.include ../ip/tia_top.spice
+.include tia_top_open.spice
 .include photodiode.spice
 .include limstage.spice
 
@@ -9,20 +9,11 @@
 .param vm=1 im=0 vr=0 ir=0
 
 * tia_top with each W strap opened into a Tian probe, W on the _a side and the string head on the _b side
-xcore in xr tp_a tp_b tpr_a tpr_b zcm zcr sel2k sel5k sel2k vref vbn vbp vbnc vbpc vdd 0 tia_core
+xdut in tp_a tpr_a zcm zcr sel2k sel5k iref vpd vdd 0 tp_b tpr_b tia_top_open
 vprobe tp_b tp_a dc 0 ac {vm}
 iprobe 0 tp_b dc 0 ac {im}
 vprober tpr_b tpr_a dc 0 ac {vr}
 iprober 0 tpr_b dc 0 ac {ir}
-xbias iref vref vbn vbp vbnc vbpc vdd 0 bias
-xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF, as in tia_top
-xwxr xr 0 cparasitic c=20f $ as in tia_top
-xwellin1 in 0 ddnwpsub w=7.52u l=6.24u $ well junctions as in tia_top, W on the _a side
-xwellin2 in 0 ddnwpsub w=7.52u l=6.24u
-xwellxr1 xr 0 ddnwpsub w=7.52u l=6.24u
-xwellxr2 xr 0 ddnwpsub w=7.52u l=6.24u
-xwelloutn tp_a 0 ddnwpsub w=23.54u l=6.24u
-xwelloutp tpr_a 0 ddnwpsub w=23.54u l=6.24u
 ibias vdd iref 50u
 
 * supplies

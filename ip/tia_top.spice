@@ -10,6 +10,17 @@ xbias iref vref vbn vbp vbnc vbpc vdd vss bias
 xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF at typical, as the bench photodiode
 xwxr xr vss cparasitic c=20f $ route from the dummy to the core
 
+* wire loads of the straps and bias routes
+* Each W leaves the core on the side of its own half, and the head of its string sits at the far end of
+* the shared resistor row, so each strap crosses the core on Metal5. Lengths are from the drawn ports, at
+* 0.1 fF/um. The straps add about 6 Ohm to both strings, which is left out.
+xwstrapm outn vss cparasitic c=13f $ outn to fbn, 131 um
+xwstrapr outp vss cparasitic c=12f $ outp to fbp, 119 um
+xwvbn vbn vss cparasitic c=2f $ bias block above the core's top left corner, 20 um to the bus ports
+xwvbp vbp vss cparasitic c=2f $ 20 um
+xwvbnc vbnc vss cparasitic c=2f $ 20 um
+xwvbpc vbpc vss cparasitic c=2f $ 20 um
+
 * well junctions at the ports
 * Neither the PSP model nor the extraction holds the junction of a pmos well tied to a signal, so it is
 * added here. Each size is a well that layout/tia_core.py draws and prints; each xp2 is split over two.

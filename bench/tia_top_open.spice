@@ -1,0 +1,34 @@
+* tia_top with its loops opened, written by bench/open_top.py from ip/tia_top.spice
+.subckt tia_top_open in outn outp zcm zcr sel2k sel5k iref vpd vdd vss fbn fbp
+
+* Cc follows the 2 kOhm select, because only that loop needs it.
+* Each W is strapped to the head of its feedback string here.
+xcore in xr outn fbn outp fbp zcm zcr sel2k sel5k sel2k vref vbn vbp vbnc vbpc vdd vss tia_core
+xbias iref vref vbn vbp vbnc vbpc vdd vss bias
+
+* replica photodiode
+xdummy xr vpd cap_cmim w=18.2u l=18.2u $ 0.50 pF at typical, as the bench photodiode
+xwxr xr vss cparasitic c=20f $ route from the dummy to the core
+
+* wire loads of the straps and bias routes
+* Each W leaves the core on the side of its own half, and the head of its string sits at the far end of
+* the shared resistor row, so each strap crosses the core on Metal5. Lengths are from the drawn ports, at
+* 0.1 fF/um. The straps add about 6 Ohm to both strings, which is left out.
+xwstrapm outn vss cparasitic c=13f $ outn to fbn, 131 um
+xwstrapr outp vss cparasitic c=12f $ outp to fbp, 119 um
+xwvbn vbn vss cparasitic c=2f $ bias block above the core's top left corner, 20 um to the bus ports
+xwvbp vbp vss cparasitic c=2f $ 20 um
+xwvbnc vbnc vss cparasitic c=2f $ 20 um
+xwvbpc vbpc vss cparasitic c=2f $ 20 um
+
+* well junctions at the ports
+* Neither the PSP model nor the extraction holds the junction of a pmos well tied to a signal, so it is
+* added here. Each size is a well that layout/tia_core.py draws and prints; each xp2 is split over two.
+xwellin1 in vss ddnwpsub w=7.52u l=6.24u $ drawn well of the main xp2, one of two, 14 fF at 1.65 V
+xwellin2 in vss ddnwpsub w=7.52u l=6.24u $ the other one
+xwellxr1 xr vss ddnwpsub w=7.52u l=6.24u $ drawn well of the replica xp2, one of two
+xwellxr2 xr vss ddnwpsub w=7.52u l=6.24u $ the other one
+xwelloutn outn vss ddnwpsub w=23.54u l=6.24u $ drawn well of the main xbp2, 28 fF at 1.65 V
+xwelloutp outp vss ddnwpsub w=23.54u l=6.24u $ drawn well of the replica xbp2
+
+.ends tia_top_open
