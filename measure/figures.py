@@ -61,6 +61,36 @@ def bandwidth(frequency, magnitude, reference):
     return float(np.exp(np.log(low_frequency) + share * np.log(frequency[index] / low_frequency)))
 
 
+def highpass(frequency, magnitude, reference):
+    """Return the first -3 dB frequency below the reference frequency, going down."""
+    frequency = _sweep(frequency)
+    magnitude = np.abs(np.asarray(magnitude))
+    level = value_at(frequency, magnitude, reference)
+    if level <= 0:
+        raise MeasureError(f"the response is zero at the reference {reference:g} Hz")
+    limit = level / np.sqrt(2)
+
+    # find the highest sample below the reference and the limit
+    under = np.nonzero(frequency < reference)[0]
+    below = under[magnitude[under] < limit]
+    if below.size == 0:
+        raise MeasureError(f"the response never falls 3 dB below its {reference:g} Hz value "
+                           f"down to {frequency[0]:g} Hz, so there is no high-pass corner "
+                           f"inside the sweep; is the loop closed?")
+    index = below[-1]
+
+    # interpolate in dB against log f
+    upper = index + 1
+    if frequency[upper] > reference:
+        high_frequency, high_level = reference, level
+    else:
+        high_frequency, high_level = frequency[upper], magnitude[upper]
+    decibels = 20 * np.log10([high_level, magnitude[index]])
+    target = 20 * np.log10(limit)
+    share = (decibels[0] - target) / (decibels[0] - decibels[1])
+    return float(np.exp(np.log(high_frequency) + share * np.log(frequency[index] / high_frequency)))
+
+
 def peaking_db(frequency, magnitude, reference):
     """Return the largest gain above the reference value, in dB (0 for a flat response)."""
     frequency = _sweep(frequency)
@@ -173,6 +203,114 @@ def _edge(time, output, edge, direction, previous, following):
             "settle": settle_instant - edge, "overshoot": overshoot}
 
 
+# DC sweeps
+
+def _rising(axis, name):
+    axis = np.asarray(axis, dtype=float)
+    if axis.size < 2 or np.any(np.diff(axis) <= 0):
+        raise MeasureError(f"{name} needs a rising sweep of two points or more")
+    return axis
+
+
+def window_range(axis, wave, window):
+    """Return the sweep value up to which |wave| has stayed within the window since the start.
+
+    A wave that is outside at the first point gives the first point. One that never
+    leaves the window gives the sweep's end, a lower bound, with False.
+    """
+    axis = _rising(axis, "the range")
+    excess = np.abs(np.asarray(wave, dtype=float)) - window
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return float(axis[-1]), False
+    index = outside[0]
+    if index == 0:
+        return float(axis[0]), True
+    share = -excess[index - 1] / (excess[index] - excess[index - 1])
+    return float(axis[index - 1] + share * (axis[index] - axis[index - 1])), True
+
+
+def tracking_error(actual, reported, low, high, floor):
+    """Largest |reported - actual| / max(actual, floor) over the points with low <= actual <= high."""
+    actual = np.asarray(actual, dtype=float)
+    reported = np.asarray(reported, dtype=float)
+    slack = 1e-9 * max(abs(low), abs(high))
+    if actual.min() > low + slack or actual.max() < high - slack:
+        raise MeasureError(f"the sweep ({actual.min():g} to {actual.max():g} A) does not cover "
+                           f"{low:g} to {high:g} A")
+    inside = (actual >= low - slack) & (actual <= high + slack)
+    scale = np.maximum(actual[inside], floor)
+    if np.any(scale <= 0):
+        raise MeasureError("the error is taken relative to a current of 0; raise --floor")
+    return float(np.max(np.abs(reported[inside] - actual[inside]) / scale))
+
+
+# Settling after events
+
+EVENT_GUARD = 2e-6
+EVENT_FLAT = 0.01
+EVENT_STEP = 0.1
+EVENT_START_SLACK = 1e-5
+
+
+def event_levels(time, drive, events):
+    """Check that the drive is flat between events and steps at each, and return its levels.
+
+    The drive may move for EVENT_GUARD after an event. Between guards it must stay
+    within EVENT_FLAT of its span, and it must step by more than EVENT_STEP of its
+    span at every event after the first.
+    """
+    time, drive = _monotonic(time, drive)
+    span = drive.max() - drive.min()
+    if span <= 0:
+        raise MeasureError("v(drive) never moves, so the steps of --events are not in the run")
+    # A transient from uic writes its first point one minimum step after 0, so an event at 0 is the start.
+    start_slack = EVENT_START_SLACK * (time[-1] - time[0])
+    if events[0] < time[0] - start_slack or events[-1] >= time[-1] or np.any(np.diff(events) <= 0):
+        raise MeasureError(f"--events must rise and lie inside the run "
+                           f"({time[0]:g} s to {time[-1]:g} s)")
+
+    levels = []
+    bounds = list(events) + [time[-1]]
+    for start, stop in zip(bounds, bounds[1:]):
+        begin = start + EVENT_GUARD
+        if begin >= stop:
+            raise MeasureError(f"the interval from {start * 1e6:g} us to {stop * 1e6:g} us is "
+                               f"shorter than the {EVENT_GUARD * 1e6:g} us the drive may take to move")
+        inside = (time > begin) & (time < stop)
+        values = np.concatenate(([np.interp(begin, time, drive)], drive[inside]))
+        if values.max() - values.min() > EVENT_FLAT * span:
+            raise MeasureError(f"v(drive) moves by {100 * (values.max() - values.min()) / span:.1f} % "
+                               f"of its span between {begin * 1e6:g} us and {stop * 1e6:g} us; "
+                               f"the steps of the deck do not match --events")
+        levels.append(float(values.mean()))
+
+    for start, before, after in zip(events[1:], levels, levels[1:]):
+        if abs(after - before) <= EVENT_STEP * span:
+            raise MeasureError(f"v(drive) does not step at {start * 1e6:g} us; "
+                               f"the steps of the deck do not match --events")
+    return levels
+
+
+def window_settle(time, wave, window, start, stop):
+    """Time from start until |wave| stays within the window up to stop, and whether it does.
+
+    A wave still outside at stop gives stop - start, a lower bound, with False.
+    """
+    time, wave = _monotonic(time, wave)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    excess = np.abs(np.interp(points, time, wave)) - window
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return 0.0, True
+    last = outside[-1]
+    if last == points.size - 1:
+        return float(stop - start), False
+    share = excess[last] / (excess[last] - excess[last + 1])
+    return float(points[last] + share * (points[last + 1] - points[last]) - start), True
+
+
 # Distortion
 
 def thd_dbc(time, wave, frequency, periods, harmonics=range(2, 6), samples_per_period=256):
@@ -279,6 +417,24 @@ def phase_margin(frequency, ratio_values):
         raise MeasureError("the return ratio is not positive at the lowest frequency, "
                            "so the probe or the loop polarity is reversed")
     phase = np.degrees(np.unwrap(np.angle(ratio_values)))
+    return _margin_at_crossover(frequency, ratio_values, phase)
+
+
+def signed_phase_margin(frequency, ratio_values):
+    """Phase margin of a return ratio with its sign kept.
+
+    The phase starts at 0 deg when T is positive at the lowest frequency and at
+    -180 deg when it is negative, so a positive-feedback loop reads 0 deg or less.
+    """
+    frequency = _sweep(frequency, "loop sweep")
+    ratio_values = np.asarray(ratio_values, dtype=complex)
+    phase = np.degrees(np.unwrap(np.angle(ratio_values)))
+    start = 0.0 if ratio_values[0].real >= 0 else -180.0
+    phase += 360.0 * np.round((start - phase[0]) / 360.0)
+    return _margin_at_crossover(frequency, ratio_values, phase)
+
+
+def _margin_at_crossover(frequency, ratio_values, phase):
     magnitude = np.log(np.abs(ratio_values))
     falls = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
     if magnitude[0] < 0 or falls.size == 0:

@@ -29,13 +29,22 @@ The ac bench drives `in` with an AC current of 1 A, so outp - outn is the transi
 
 | option | benches | meaning | default |
 |---|---|---|---|
-| --stop | all | tran stop time (s) or sweep stop frequency (Hz) that every analysis plot must reach | required |
+| --stop | all | tran stop time (s), ac sweep stop frequency (Hz) or dc sweep stop (V of drive) that every analysis plot must reach | required |
 | --settings | all | settings of the plot groups, in order | see above |
-| --start | function | first bit judged (s) | 0 |
-| --rate | function | bit rate (b/s) | 155.52e6 |
-| --freq | thd, psrr | fundamental or ripple frequency (Hz) | 10e6 |
+| --start | function, dcc_eye | first bit judged (s) | 0 |
+| --rate | function, dcc_eye | bit rate (b/s) | 155.52e6 |
+| --freq | thd, psrr, dcc_psrr | fundamental or ripple frequency (Hz) | 10e6 |
 | --periods | thd | whole periods of --freq analysed, at the end of the run | 10 |
-| --fmin, --fmax | noise | integration band (Hz) | 1e3, 120e6 |
+| --fmin, --fmax | noise, dcc_noise | integration band (Hz) | 1e3, 120e6 |
+| --currents | dcc_ac, dcc_vos, dcc_pm | average currents of the groups within each setting (A) | see the cancellation loop benches |
+| --hp-at | dcc_ac | currents whose high-pass corners give hp_khz (A) | 20e-6,250e-6 |
+| --bw-at | dcc_ac | currents whose bandwidths give bw_mhz (A) | 100e-6 |
+| --window | dcc_range, dcc_settle | window of \|outp - outn\| (V) | 0.04 |
+| --ipk | dcc_range, rssi | photocurrent per volt of v-sweep (A/V) | 1 |
+| --events | dcc_settle | instants of power-up, step up and step down (s) | required |
+| --ratio | rssi, dcc_off | sink current per rssi current (N) | 10 |
+| --from, --to | rssi | photocurrent range judged (A) | 10e-6, 250e-6 |
+| --floor | rssi | least current that the rssi error is taken relative to (A) | 60e-6 |
 
 ## Checks
 
@@ -46,11 +55,15 @@ A run is refused when any of these holds:
 - an analysis plot ends before `--stop` by more than 1e-6 relative
 - two analysis plots hold identical data, which is what a failed alter leaves behind
 - the select pins do not give the intended setting (a pin is high above 0.9 vdd and low below 0.1 vdd, and anything between fails)
+- dcc_en is not high in a run of a cancellation loop bench
+- v(xdut.vi) does not rise strictly with the listed average current within a setting
+- a dc plot does not sweep v-sweep, or its sweep does not rise
+- the drive of a dcc_settle run does not match `--events`
 - a step or function run lacks a rising or a falling edge of v(drive), or a step edge has not settled to 1 % before the last 10 % of its interval
 - a rising v(drive) gives a falling outp - outn in the step bench (swapped polarity)
-- a figure cannot be computed (no -3 dB crossing inside the sweep, a noise sweep that does not cover the band, too few periods for THD, a loop gain that never crosses 1)
+- a figure cannot be computed (no -3 dB crossing inside the sweep, a noise sweep that does not cover the band, too few periods for THD, a loop gain that never crosses 1, no high-pass corner inside the sweep, an rssi sweep that does not cover `--from` to `--to`)
 
-The setting of an ac or noise plot is read from the op plot before it. A tran plot's setting is read at its last sample. The power bench checks the select pins only if the run wrote them.
+The setting of an ac, dc or noise plot is read from the op plot before it. A tran plot's setting is read at its last sample, and an op plot that no analysis follows is read by itself. The power bench checks the select pins only if the run wrote them.
 
 ## Figures
 
@@ -73,6 +86,20 @@ The setting of an ac or noise plot is read from the op plot before it. A tran pl
 | function | latency_2k_ns, latency_5k_ns | median delay from drive edges to output midpoint crossings |
 | loop | phase_margin_deg | worst of pm_main_2k_deg, pm_replica_2k_deg, pm_main_5k_deg, pm_replica_5k_deg |
 | loop | fc_main_2k_mhz, ... | crossover frequency of each loop |
+| dcc_range | range_ua (range_2k_ua, range_5k_ua) | largest photocurrent up to which \|outp - outn\| stays within --window at every point from the start of the sweep, interpolated where it leaves, worse setting; where it never leaves, the sweep's end, a lower bound, with a note on stderr |
+| dcc_ac | hp_20_2k_khz, ... | first -3 dB crossing below 1 MHz relative to the 1 MHz value, going down, interpolated in dB against log f |
+| dcc_ac | bw_20_2k_mhz, z_20_2k_kohm, ... | as bw and z of the ac bench |
+| dcc_ac | hp_khz, bw_mhz | highest hp at the currents of --hp-at, lowest bw at the currents of --bw-at |
+| dcc_eye | eye_pct, eye_2k_pct, latency_2k_ns, ... | as function |
+| dcc_noise | irn_na (irn_5k_na) | as noise |
+| dcc_vos | vos_mv (vos_0_5k_mv, vos_100_5k_mv) | \|v(outp) - v(outn)\| in the op plot, worst current |
+| dcc_psrr | rejection_db (rejection_2k_db, rejection_5k_db) | as psrr |
+| dcc_settle | settle_us (settle_power_2k_us, settle_up_2k_us, settle_down_2k_us, ...) | time from each event to the last exit of \|outp - outn\| from --window before the next event or the end of the run, worst event and setting |
+| dcc_pm | phase_margin_deg (pm_20_2k_deg, ...) | phase margin of each loop with the sign of T kept, worst loop |
+| dcc_pm | fc_20_2k_khz, ... | crossover frequency of each loop |
+| dcc_off | vi_mv | v(xdut.vi) with both selects low |
+| dcc_off | sink_ua | --ratio times i(vrssi) |
+| rssi | err_pct (err_2k_pct, err_5k_pct) | 100 \|--ratio i(vrssi) - I\| / max(I, --floor), largest over the sweep points from --from to --to, worse setting |
 
 A step edge is placed at the 50 % crossing of v(drive). Its initial value is the mean of outp - outn over up to 1 ns ending 100 ps before the edge, and its final value is the mean over the last 10 % of the time to the next edge or the end of the run. All means are time weighted.
 
@@ -114,10 +141,35 @@ Both together give the return ratio, and substituting the two expressions confir
 
 The current source must have an AC magnitude of exactly 1, because i(vprobe) is taken relative to it. The phase margin is 180 + arg T at the frequency where |T| falls through 1, with the phase unwrapped from the lowest frequency. T must be positive at the lowest frequency, or the run fails as a reversed probe. When |T| crosses 1 more than once, the smallest margin is reported. A loop with T = A0 / ((1 + s/p1)(1 + s/p2)) gives the familiar 180 - atan(fc/p1) - atan(fc/p2).
 
+## Cancellation loop benches
+
+These benches run with the average-photocurrent cancellation loop closed. Their op and tran plots also hold `v(dcc_en)`, which must be high in every run, and it is read like the select pins. The setting `open` (both selects low) is accepted by dcc_off alone, which checks that the loop stays off there.
+
+| bench | plots per group | vectors of the analysis plots | default groups |
+|---|---|---|---|
+| dcc_range | op, dc | v(v-sweep), v(outp), v(outn) | 2k,5k |
+| dcc_ac | op, ac | frequency, v(outp), v(outn) | 2k,5k at 20e-6,100e-6,250e-6 |
+| dcc_eye | tran | as function, with v(dcc_en) | 2k,5k |
+| dcc_noise | op, noise | as noise | 5k |
+| dcc_vos | op | none, the op plot holds v(outp), v(outn), v(xdut.vi) | 5k at 0,100e-6 |
+| dcc_psrr | op, ac | as psrr | 2k,5k |
+| dcc_settle | tran | time, v(drive), v(outp), v(outn), v(vdd), v(sel2k), v(sel5k), v(dcc_en) | 2k,5k |
+| dcc_pm | op, ac, ac | frequency, v(vi_a), v(vi_b), i(vprobe) | 2k,5k at 20e-6,250e-6 |
+| dcc_off | op | none, the op plot holds v(xdut.vi), i(vrssi) | open |
+| rssi | op, dc | v(v-sweep), i(vrssi) | 2k,5k |
+
+Where a bench takes `--currents`, the groups run per setting and then per current (`2k` at 20, 100 and 250 uA, then `5k` at the same). The op plot of each such group also holds `v(xdut.vi)`, and vi must rise strictly with the current within a setting, because a failed `alterparam` of the current leaves vi where it was. The figures carry the current in whole uA ahead of the setting (`hp_20_2k_khz`), so every current must be a whole number of uA.
+
+A dc plot must sweep the voltage source of the drive. ngspice writes its scale as `v(v-sweep)` by itself, and a `write` that names `v-sweep` fails because ngspice reads the name as a difference. The photocurrent is `--ipk` times v-sweep, and the sweep must rise and reach `--stop`. In dcc_range a residual already outside the window at the first point gives the first point's current, which is printed as a measured failure. The rssi pin is measured through a 0 V source `vrssi` between the pin and its 20 kOhm load, placed so that i(vrssi) is positive when current flows out of the pin.
+
+The dcc_settle deck steps the drive at the instants of `--events`, which are power-up, a step up and a step down, in that order. From 2 us after each event up to the next one, v(drive) must stay within 1 % of its span. At the second and third events it must change by more than 10 % of its span, rising at the second and falling at the third. An output still outside the window at the end of an interval gives the whole interval, which is printed as a lower bound with a note on stderr.
+
+The dcc_pm deck breaks the loop with the loop probe above, with `vi_a` on the driving side, `vi_b` on the driven side and the sources `vprobe` and `iprobe`. The sign of T is kept. The phase is unwrapped from 0 deg when T is positive at the lowest frequency and from -180 deg when it is negative, so a loop turned positive reads a margin of 0 deg or less and is printed, not refused.
+
 ## Tests
 
 The tests run small decks of ideal elements in `tests/cases/` and damage copies of their raw files. You run them from the project root with
 
     python3 -m pytest tests
 
-They need ngspice on PATH and take under a minute.
+They need ngspice on PATH and take about a minute.
