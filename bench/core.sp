@@ -2,15 +2,17 @@
 
 .include ../ip/tia_top.spice
 .include ../ip/bias.spice
+.include ../ip/dcc.spice
+.include ../ip/sink.spice
 .include photodiode.spice
 .include limstage.spice
 .include loads.spice
 
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
-.param on2k=0 on5k=1
+.param on2k=0 on5k=1 ondcc=0
 
-* front end, the bias block as a schematic fixture
-xdut in outn outp zcm zcr sel2k sel5k iref vpd vdd 0 tia_top
+* front end, the bias block and the cancellation loop as schematic fixtures
+xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref 50u
 
 * supplies

@@ -5,12 +5,12 @@
 .include loads.spice
 
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
-.param on2k=0 on5k=0 onccen=0
+.param on2k=0 on5k=0 ondcc=0 onccen=0
 .param az=0 ax=0 aw=0 ay=0 axv=0 azc=0 afb=0
 .param cxbig=1e-18 vfb=1.65
 
 * front end with Cc and the head of the main string brought out
-xdut in outn outp zcmc zcr sel2k sel5k iref vpd vdd 0 ccen fbn tia_top_char
+xdut in outn outp zcmc zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 ccen fbn tia_top_char
 ibias vdd iref 50u
 
 * supplies

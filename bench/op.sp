@@ -1,5 +1,5 @@
 * OFCC front end, operating point
-* Written by bench/op_deck.py from ip/, 59 of 65 devices probed.
+* Written by bench/op_deck.py from ip/, 59 of 111 devices probed.
 
 .include ../ip/tia_top.spice
 .include photodiode.spice
@@ -7,10 +7,10 @@
 .include loads.spice
 
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
-.param on2k=0 on5k=1
+.param on2k=0 on5k=1 ondcc=0
 
 * front end
-xdut in outn outp zcm zcr sel2k sel5k iref vpd vdd 0 tia_top
+xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref 50u
 
 * supplies

@@ -43,8 +43,11 @@ def main():
 
     found = subcircuits(options.ip)
     devices = list(flatten(found, "tia_top", "xdut"))
-    # The feedback and Cc switches carry no DC current and sit in triode by design.
-    judged = [(path, kind) for path, kind in devices if not re.search(r"\.xsw\w*$", path)]
+    # The feedback and Cc switches carry no DC current and sit in triode by design. The bench runs with
+    # dcc_en low, so the sink pair and the copy are off and vi is clamped, and the cancellation loop's
+    # devices are judged by its own benches with the loop closed.
+    judged = [(path, kind) for path, kind in devices
+              if not re.search(r"\.xsw\w*$", path) and not re.match(r"xdut\.(xdcc|xsink)\.", path)]
 
     probes = []
     for number, (path, kind) in enumerate(judged):
@@ -61,10 +64,10 @@ def main():
 .include loads.spice
 
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
-.param on2k=0 on5k=1
+.param on2k=0 on5k=1 ondcc=0
 
 * front end
-xdut in outn outp zcm zcr sel2k sel5k iref vpd vdd 0 tia_top
+xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref 50u
 
 * supplies
@@ -84,7 +87,7 @@ op
 write op.raw v(vdd) v(sel2k) v(sel5k)
 """ + "\n".join(probes) + "\n.endc\n.end\n"
     Path(options.output).write_text(deck)
-    print(f"op_deck: {len(judged)} devices probed, {len(devices) - len(judged)} switches left out, "
+    print(f"op_deck: {len(judged)} devices probed, {len(devices) - len(judged)} switches and loop devices left out, "
           f"written to {options.output}", file=sys.stderr)
 
 

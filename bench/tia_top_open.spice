@@ -1,5 +1,5 @@
 * tia_top with its loops opened, written by bench/open_top.py from ip/tia_top.spice
-.subckt tia_top_open in outn outp zcm zcr sel2k sel5k iref vpd vdd vss fbn fbp
+.subckt tia_top_open in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd vss fbn fbp vi vis
 
 * Cc follows the 2 kOhm select, because only that loop needs it.
 * Each W is strapped to the head of its feedback string here.
@@ -20,6 +20,17 @@ xwvbn vbn vss cparasitic c=2f $ bias block above the core's top left corner, 20 
 xwvbp vbp vss cparasitic c=2f $ 20 um
 xwvbnc vbnc vss cparasitic c=2f $ 20 um
 xwvbpc vbpc vss cparasitic c=2f $ 20 um
+
+* average photocurrent cancellation
+* The sink pair sits below the core's input and the dcc block below the core's centre.
+xsink in xr vis vss sink
+xdcc outp outn vi rssi dcc_en sel2k sel5k vbn vdd vss dcc
+xwsinkin in vss cparasitic c=4f $ sink to in, 42 um
+xwsinkxr xr vss cparasitic c=4f $ dummy sink to xr, 42 um, as in
+xwdccn outn vss cparasitic c=10f $ outn down the core's left side to the dcc inputs, 100 um
+xwdccp outp vss cparasitic c=10f $ outp down the right side, as outn
+xwvi vi vss cparasitic c=2f $ dcc to the sink gates, 20 um
+xwdccbias vbn vss cparasitic c=6f $ bias bus down the core's side, 60 um
 
 * well junctions at the ports
 * Neither the PSP model nor the extraction holds the junction of a pmos well tied to a signal, so it is

@@ -1,0 +1,39 @@
+* OFCC front end, acquisition of the average photocurrent
+
+.include ../ip/tia_top.spice
+.include photodiode.spice
+.include limstage.spice
+.include loads.spice
+
+.param vdd=3.3 vdd_ls=3.3 vpd=3.3
+.param on2k=1 on5k=0 ondcc=1
+
+* front end
+xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
+ibias vdd iref pwl(0 0 1u 50u)
+
+* supplies, vdd and the reference ramped from 0
+vsup vdd 0 pwl(0 0 1u {vdd})
+vls vdd_ls 0 {vdd_ls}
+vpdbias vpd 0 {vpd}
+
+* photodiode, 100 uA from the start, 250 uA from 300 us, 20 uA from 600 us
+xpd in vpd drive photodiode ipk=250u
+vdrive drive 0 pwl(0 0.4 300u 0.4 300.1u 1 600u 1 600.1u 0.08)
+
+.control
+shell rm -f dcc_settle.raw
+set appendwrite
+
+* 2 kOhm, every node and vi from 0 V as the ramp means
+tran 100n 900u uic
+write dcc_settle.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k) v(dcc_en)
+
+* 5 kOhm on the same sample
+alterparam on2k=0
+alterparam on5k=1
+reset
+tran 100n 900u uic
+write dcc_settle.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k) v(dcc_en)
+.endc
+.end
