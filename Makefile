@@ -19,7 +19,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc model-crossings plots latchup layout-png clean
+.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc model-crossings dcc-budgets plots latchup layout-png clean
 
 all: decks layout
 
@@ -103,6 +103,11 @@ records: setup decks layout
 # Run the model bench at the crossings, recorded in doc/crossings.md
 model-crossings: setup decks layout
 	signoff sim bench/outside_ci.toml model --corner ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j 4 --out build/model_crossings | tee build/model_crossings.log
+
+# Run the budgets of the cancellation loop at the CI corners, recorded in doc/dcc_budgets.md
+dcc-budgets: setup decks layout
+	signoff sim bench/outside_ci_dcc.toml dcc_slew dcc_headroom dcc_cap dcc_cmr dcc_contributions --corner $(CI_CORNERS) -j 3 --out build/dcc_budgets | tee build/dcc_budgets.log
+	signoff sim signoff/tia.toml dcc_ac dcc_vos --corner $(CI_CORNERS) -j 3 --out build/dcc_budgets_ci | tee -a build/dcc_budgets.log
 
 # Write doc/model_records.md again from the run folders of the last make records
 records-doc: setup
