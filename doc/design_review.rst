@@ -51,7 +51,9 @@ architecture. A covering run that does not exist yet is listed in ``signoff/pend
      - blocks model_bw
      - alpha, beta and A_B get a pole each, Cc has its own enable (ccen), and the model bench
        characterises with ccen low and high, taking the switches as part of the feedback network.
-     - model bench and its unit test, not built yet (pending)
+     - the model bench (row ``model_bw`` in ``signoff/tia.toml``) at every corner in CI, and
+       ``tests/test_model.py``, in which ideal one- and two-pole loops give their known bandwidth and the
+       fitted OFCC is checked against a direct solve of the node equations
    * - DR6
      - At 80 uA and 0.30 V of mirror overdrive the mirrors give 5.2 to 6.2 pA/rtHz per half, and the
        total reaches 87 to 103 nA at fast_hot.
@@ -124,7 +126,8 @@ findings beside the transistor-level runs that answer them.
      - blocks model_bw
      - The model carries the R_zf and C_Zf branch, and Cc with its switch, as Z-port elements with kit
        values at each corner.
-     - model bench, not built yet (pending)
+     - the model bench (row ``model_bw``) at every corner in CI, with the C_Zf and Cc branches of Z fitted at each
+       corner (``model/README.md``)
    * - Z3
      - 60.8 deg at fast_hot implies 500 to 600 ps of non-dominant time constants, twice the architecture's
        300 ps, and the margin stays under the architecture's 65 deg.
@@ -379,3 +382,126 @@ The review found sound: a closed loop built from the measured responses alone, w
 -3.9 % of the transistors' bandwidth at all nine corners, the operating points and current signs of the
 bench, the rewrite of tia_top and the bench's failures on a missing vector, a wrong plot count or a lost net
 name.
+
+Review of the cancellation loop
+-------------------------------
+
+The plan of the second version, the section on average photocurrent cancellation and signal strength in
+the architecture, was reviewed by one reviewer who read the specification and the whole plan with the first
+version's measured figures, and worked cases by hand from the kit's model files. No simulation was run.
+The failing cases are the reviewer's hand calculations. The figures of a fix come from the clean-clone CI
+run of commit fda6b82, with tia_core extracted and the dcc block, the sink pair and bias on the schematic,
+unless the row names another run. ``make dcc-budgets`` on commit 92bef0c gives the budgets
+(doc/dcc_budgets.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The loop nulls ``outp - outn`` to the OTA's offset, so the sink carries
+       I_avg + (V_os,amp - V_os,OTA) / R_F. At 5 kOhm and 20 uA the seed with 19.4 mV of amplifier offset
+       adds 3.9 uA (19 %), and at 2 kOhm the OTA's own offset adds 4.4 uA (22 %).
+     - breaks rssi_err as first written
+     - The row reads 10 % of reading above 60 uA and 6 uA below, from 10 to 250 uA at both settings, and
+       the plan states the offset term. The copy is one unit of the sink, with the sink's 5.2 kOhm rppd,
+       and the units are 2.5 um long so that the copy's higher drain moves rssi by at most 1.5 %. The OTA's
+       offset sigma is 1.20 to 1.26 mV (``make dcc-budgets``). rssi_err is met at every corner, worst 9.96 % at fast_hot (sample 6, 2 kOhm), a margin of
+       0.04 points: that sample's amplifier offset over 2 kOhm is the floor that D1 names, and it
+       is listed below as a risk.
+     - rssi_err over 20 seeds at every corner in CI
+   * - D2
+     - A plain pair whose tail gives 0.5 uS carries about 2 n U_T gm_I of tail current, so vi slews at
+       about 7 mV/us and acquisition from 250 to 20 uA takes 180 us.
+     - breaks the acquisition budget
+     - Each side of the OTA is a follower and a long device (W/L 140 times smaller) sharing a source, so
+       the whole bias, 2 uA and 8 uA at 2 kOhm, reaches the output at full input while the long device
+       idles at about 14 nA. vi slews at 65.8 mV/us or more at full input at every corner (the step down at
+       slow_hot is the least), and power-up at 2 kOhm, which is not at full input, at 37 to 41 mV/us
+       (``make dcc-budgets``). dcc_settle is at most 47.9 us (slow_hot, power-up at 2 kOhm).
+     - dcc_settle (power-up, a step to 250 uA, a step to 20 uA, both settings) at every corner in CI;
+       dcc_slew in ``make dcc-budgets``
+   * - D3
+     - Below f_hp the input-referred density is v_n f_hp / (R_F f), 46 nA from 1 kHz at 30 kHz and
+       fast_hot, which with the first version's 88.8 nA and the sink's budget gives 103 nA.
+     - breaks dcc_noise at the budget's ceiling
+     - C_I is 10 pF of cap_cmim, and the OTA's gm puts f_hp at 5 kOhm and 20 uA at 6.4 to 8.3 kHz
+       (budget 13 kHz). The dcc block adds 11.9 to 15.4 nA at the input and the sink pair 14.6 to 16.6 nA
+       (budgets 20 and 25 nA, ``make dcc-budgets``). The 1/f corner of the OTA alone was not measured.
+       dcc_noise is at most 91.9 nA (fast_hot).
+     - dcc_noise and dcc_hp at every corner in CI; dcc_contributions in ``make dcc-budgets``
+   * - D4
+     - With both selects low and dcc_en high the loop wraps the open OFCC, and crosses near 1.6 to
+       1.9 MHz with 21 to 25 deg of margin.
+     - breaks the mode table and dcc_pm
+     - A clamp (an OAI gate of dcc_en, sel2k and sel5k, driving an nmos on vi) holds vi at vss unless
+       dcc_en and a select are high, and the README's mode table says so. With both selects low and
+       dcc_en high the sink carries at most 0.0026 uA (fast_hot), with vi within 1.2 mV of vss (row at most 0.1 uA).
+     - dcc_off at every corner in CI; dcc_pm in the selected codes
+   * - D5
+     - With the OTA's inputs swapped the balanced point still solves every DC equation, so a bench that
+       starts from the operating point sees nothing.
+     - lets the loop's fault pass unseen
+     - dcc_pm keeps the sign of the loop gain, so a positive loop reads as no margin. It holds vi at the
+       balance that a DC sweep of the hold finds, because ngspice's operating point left the balance
+       (see doc/design_failures.md), and it fails when the held point is more than 5 mV from balance.
+       The planted fault ``ota_inputs_swapped`` reads -96.2 to -97.1 deg at the four corners. In a run made while designing, with
+       1 uA of OTA bias, the fault also held dcc_settle at 300 us at every event.
+     - the planted fault in CI, caught by dcc_pm; ``tests/test_dcc.py`` (a loop of the wrong sign reads
+       no margin, a held point off balance fails)
+
+The review found sound: the sink at X with the equal dummy at xr, the copy unit as one unit of the sink,
+and the common-mode range that the OTA needs (W from 1.3 to 2.0 V, over which its gm moves by at most
+1.6 %, ``make dcc-budgets``).
+
+Repairs before the second version
+---------------------------------
+
+The issue that opened the second version asked first for three repairs to the first one. Their figures
+come from the runs that each row names, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Repair
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The straps from each W to the head of its feedback string and the bias routes beyond bias.spice
+       carried no estimated wire load.
+     - risks bandwidth and overshoot
+     - cparasitic from the drawn core's port positions in tia_top: 13 fF on outn (131 um), 12 fF on outp
+       (119 um) and 2 fF on each of vbn, vbp, vbnc and vbpc. ``signoff run signoff/tia.toml`` on commit
+       856f9b1 against the clean-clone CI run of commit d5ec68d: bandwidth up 0.4 to 0.5 MHz (bw_5k at
+       slow_hot 132.9 to 133.4 MHz), overshoot at fast_hot 7.31 to 7.44 % (5 kOhm) and 6.82 to 6.95 %
+       (2 kOhm), phase margin at fast_hot 61.7 to 61.5 deg, model_bw 1.84, 1.71, 1.80 and 2.62 %; noise,
+       supply rejection, offset and power unchanged in their printed digits. The loop benches take
+       tia_top from a copy with the straps opened, which ``bench/open_top.py`` writes.
+     - every bench through tia_top; the README gives the moves from the first version to the CI run of
+       commit fda6b82
+   * - V2
+     - The table of this review still called the model of DR5 not built.
+     - minor
+     - DR5 and Z2 name the model bench and its tests.
+     - the model bench (row ``model_bw``) in CI, ``tests/test_model.py``
+   * - V3
+     - The stretch row thd at slow_hot read -39.4 dBc on the extracted core against -40.2 dBc on the
+       schematic, with no cause on record.
+     - stretch row, gates nothing
+     - Single-bench runs of thd at slow_hot on the extracted core, one per suspect, on copies of commit
+       d5ec68d: at the 100 uA peak W falls to 0.855 V and the gate of the W output pmos to 88 mV, so the
+       W buffer's nmos sink xsbn leaves saturation (98 to 50 uA) and makes a second harmonic that the
+       loop only partly removes (-49.4 dBc with an ideal sink in its place). The extracted wiring costs
+       1.2 dB of loop gain at the harmonics, and the Z cascode xnco in triode at the bottom of Z about
+       1.7 dB. Raising vref (rvu 37 to 35 um) gives -40.24 dBc but cuts the headroom row from 117.8 to 104.8 mV
+       (limit 100 mV) and bw_5k at slow_hot to 132.5 MHz, so it was not taken, and the cause stands in the
+       reason of thd-stretch in ``signoff/pending``.
+     - thd at every corner in CI; ``signoff/pending`` (thd-stretch)

@@ -9,6 +9,8 @@ This IP is the pseudo-differential transimpedance front end for the photodiode i
            |                 |
   in ------+                 +------ xr
            |                 |
+           +-- sink pair: 10 units at in, 10 dummies at xr (gates at vss)
+           |        ^ vi (sink gates)    |
  +- tia_core, drawn and extracted --------------+
  |   +-----X-----+     +-----X-----+            |
  |   Y main OFCC |     | replica   Y            |
@@ -20,50 +22,90 @@ This IP is the pseudo-differential transimpedance front end for the photodiode i
  +-----|-----|------------------|---|-----------+
        |     |                  |   |
      outn ---+ strap    strap  +--- outp
-        ^                            ^
-        +--------- vref (to both Y) -+
-                    |
-                  bias <-- iref (50 uA)          sel2k, sel5k: static pins
+       |  ^                        ^ |
+       |  +--- vref (to both Y) ---+ |
+       |             |               |
+       |           bias <-- iref     |      iref: 50 uA into the pin
+       |             | vbn           |      sel2k, sel5k, dcc_en: static pins
+       +---> dcc: OTA, C_I, clamp <--+
+                |            |
+   vi to the sink gates      copy unit --> pmos mirror --> rssi (I_sink / 10)
 ```
 
 A photocurrent into `in` raises `outp - outn` by the transimpedance. Both outputs drive the limiting stage of the receiver through its AC coupling. The drawn core holds both OFCCs and their feedback networks. The bias block, the replica's dummy capacitor, the straps from each W to the head of its feedback string, and the well junctions at X and W (see below) are in `ip/tia_top.spice` and stay schematic.
 
+The second version adds the average photocurrent cancellation loop. With `dcc_en` high and a gain selected, the OTA of the dcc block integrates `outp - outn` on C_I into vi, and vi drives the sink units at `in` until the sink carries the average photocurrent, so the main half stays at the operating point of the replica. The transimpedance becomes a band-pass whose low corner is under 30 kHz, and `rssi` sources a tenth of the sink current, a copy of the average photocurrent. The dummy units at `xr` give the replica the same capacitance. The sink pair and the dcc block are schematics in `ip/tia_top.spice` with estimated wire loads, not drawn yet.
+
 ## Results
 
-The table is the datasheet's. Its figures come from the clean-clone CI run of commit 92672e7 (`bash .ci/run` with an empty HOME, exit 0), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the schematic bias block in every bench, and the model bench fitted the OFCC model at each corner. The circuit and layout are those of commit 121e28d, whose CI run gave the same transistor figures to every printed digit. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner. The column "source" says whether a figure comes from the extracted core, the schematic or the model.
+The table is the datasheet's. Its figures come from the clean-clone CI run of commit fda6b82 (`bash .ci/run` with an empty HOME, exit 0, 24.4 minutes on 8 cores), in which `signoff run signoff/tia.toml` simulated the extracted core of tia_core with the bias block, the dcc block and the sink pair as schematics in every bench, and the model bench fitted the OFCC model at each corner. "extracted" in the column "source" means that netlist. The rows of the specification run with dcc_en low, and those of the cancellation loop with dcc_en high. Offset, supply rejection, dcc_vos, dcc_psrr and rssi_err are the worst of 20 fixed-seed mismatch samples at each corner. The run of commit ffbbe39 before it gave the same figures in every row but the model's, whose bench failed there (`doc/design_failures.md`).
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | extracted | 2.498 | 2.499 | 2.497 | 2.496 |
-| bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 191.9 | 144.3 | 139.0 | 249.3 |
-| bandwidth, 5 kOhm (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
-| input-referred noise, 5 kOhm (nA rms) | at most 100 | extracted | 79.9 | 68.7 | 84.9 | 88.8 |
-| settling to 1 %, 2 kOhm (ns) | at most 15 | extracted | 3.26 | 5.16 | 4.95 | 4.71 |
-| settling to 1 %, 5 kOhm (ns) | at most 15 | extracted | 4.90 | 5.20 | 4.79 | 5.08 |
-| overshoot, 2 kOhm (%) | at most 10 | extracted | 0.85 | 0.00 | 0.00 | 6.82 |
-| overshoot, 5 kOhm (%) | at most 10 | extracted | 1.28 | 0.00 | 0.29 | 7.31 |
-| 10 MHz supply rejection (dB) | at least 30 | extracted | 51.8 | 41.6 | 40.1 | 46.8 |
-| differential offset, 5 kOhm (mV) | at most 40 | extracted | 18.0 | 19.4 | 18.3 | 17.1 |
-| power at 3.3 V, 27 C (mW) | at most 20 | extracted | 4.54 | | | |
-| PRBS7 eye at the limiting stage (%) | at least 50 | extracted | 98.1 | 97.5 | 97.1 | 96.1 |
-| worst phase margin of four loops (deg) | at least 45 | extracted | 66.9 | 69.7 | 68.0 | 61.7 |
-| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.3 | **-39.4** | -62.2 |
-| noise, stretch (nA rms) | at most 70 | extracted | **79.9** | 68.7 | **84.9** | **88.8** |
-| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.90 | 1.87 | 1.84 | 2.70 |
-| bandwidth, 2 kOhm (MHz), project row | | model | 188.2 | 142.3 | 136.8 | 242.6 |
-| bandwidth, 5 kOhm (MHz), project row | | model | 175.2 | 133.8 | 130.5 | 224.5 |
+| ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | extracted | 2.498 | 2.499 | 2.496 | 2.496 |
+| bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 192.1 | 144.9 | 139.4 | 248.3 |
+| bandwidth, 5 kOhm (MHz) | at least 120 | extracted | 178.2 | 136.8 | 133.2 | 227.5 |
+| input-referred noise, 5 kOhm (nA rms) | at most 100 | extracted | 80.0 | 68.8 | 85.1 | 89.0 |
+| settling to 1 %, 2 kOhm (ns) | at most 15 | extracted | 4.49 | 5.02 | 4.82 | 4.77 |
+| settling to 1 %, 5 kOhm (ns) | at most 15 | extracted | 5.19 | 5.03 | 4.69 | 5.16 |
+| overshoot, 2 kOhm (%) | at most 10 | extracted | 1.13 | 0.03 | 0.07 | 7.23 |
+| overshoot, 5 kOhm (%) | at most 10 | extracted | 1.61 | 0.04 | 0.54 | 7.74 |
+| 10 MHz supply rejection (dB) | at least 30 | extracted | 51.0 | 41.2 | 40.3 | 45.7 |
+| differential offset, 5 kOhm (mV) | at most 40 | extracted | 18.4 | 18.8 | 18.8 | 17.4 |
+| power at 3.3 V, 27 C (mW) | at most 20 | extracted | 4.55 | | | |
+| PRBS7 eye at the limiting stage (%) | at least 50 | extracted | 98.0 | 97.6 | 97.2 | 95.9 |
+| worst phase margin of four loops (deg) | at least 45 | extracted | 66.5 | 69.4 | 67.7 | 61.3 |
+| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.2 | **-39.4** | -62.3 |
+| noise, stretch (nA rms) | at most 70 | extracted | **80.0** | 68.8 | **85.1** | **89.0** |
+| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.61 | 1.51 | 1.60 | 2.40 |
+| bandwidth, 2 kOhm (MHz), project row | | model | 189.0 | 143.1 | 137.4 | 242.3 |
+| bandwidth, 5 kOhm (MHz), project row | | model | 176.1 | 134.8 | 131.1 | 224.4 |
 | ratio, project row | | model | 2.498 | 2.499 | 2.497 | 2.496 |
-| input-referred noise, 5 kOhm (nA rms), project row | | model | 80.9 | 68.9 | 84.7 | 90.9 |
-| 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
+| input-referred noise, 5 kOhm (nA rms), project row | | model | 81.0 | 69.0 | 84.9 | 90.9 |
+| 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.2 | 136.8 | 133.2 | 227.5 |
 | least V_DS - V_DS,sat, project row (mV) | at least 100 | schematic | 178 | 161 | 118 | 124 |
 
-Figures in bold miss a stretch row, which gates nothing, and both stretch rows are listed in `signoff/pending`. The model's rows marked "project row" gate nothing, and bw_error_pct is the specification's row model_bw, the worse of the two codes' errors. The specification asks for supply rejection, offset and power on the schematic. They are taken here on the extracted core, which holds those rows to the same limits. The core alone is bench core of `signoff/tia_core.toml`, and the headroom row is judged in `signoff/tia_headroom.toml` on the schematic, because its bench probes devices by name. In that run all three configurations ended SIGNOFF PASS: `signoff/tia.toml` with both planted circuit faults caught (the swapped switches by the ratio row and Cc at twice its area by bw_2k), `signoff/tia_core.toml` with DRC, LVS, the core's row and the layout fault, and `signoff/tia_headroom.toml`.
+The rows of the second version are the project's own, in `signoff/tia.toml` at the corners of the lock. Where a row covers both settings, the figure is the worse one.
 
-signoff prints "met on the schematic" beside every row of `signoff/tia.toml`, because the bias block has no layout. Each run's `cells.spice` holds tia_core as Magic extracted it, and `signoff/pending` lists the label as a tool item.
+| Figure, cancelling mode | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| dcc_range: largest average current with `outp - outn` within 40 mV (uA) | at least 250 | extracted | 1000 (sweep end) | 1000 (sweep end) | 815 | 1000 (sweep end) |
+| dcc_hp: low corner at 20 and 250 uA (kHz) | at most 30 | extracted | 22.9 | 24.1 | 18.7 | 21.6 |
+| dcc_bw: bandwidth at 100 uA (MHz) | at least 120 | extracted | 177.3 | 135.6 | 132.2 | 226.7 |
+| dcc_eye_tt: PRBS7 eye, 20 uA pp on 100 uA (%) | at least 50 | extracted | 98.1 | | | |
+| dcc_eye: the same at every corner (%) | at least 50 | extracted | 98.1 | 98.0 | 97.7 | 96.2 |
+| dcc_noise: input-referred noise at 20 uA, 5 kOhm (nA rms) | at most 100 | extracted | 82.9 | 71.6 | 87.5 | 91.9 |
+| dcc_vos: residual `outp - outn` at 0 and 100 uA (mV) | at most 40 | extracted | 18.4 | 18.8 | 18.8 | 17.4 |
+| dcc_psrr: 10 MHz supply rejection at 100 uA (dB) | at least 30 | extracted | 47.1 | 40.9 | 40.2 | 43.8 |
+| dcc_settle: acquisition after power-up, to 250 uA and to 20 uA (us) | at most 200 | extracted | 40.0 | 39.5 | 47.9 | 40.0 |
+| dcc_pm: phase margin of the loop at 20 and 250 uA (deg) | at least 60 | extracted | 83.0 | 82.9 | 83.8 | 82.9 |
+| dcc_off: sink current with both selects low, dcc_en high (uA) | at most 0.1 | extracted | 0.00004 | 0.0000001 | 0.00007 | 0.0026 |
+| rssi_err: tracking error of rssi from 10 to 250 uA (%) | at most 10 | extracted | 8.76 | 7.51 | 7.47 | 9.96 |
 
-The model predicts the bandwidth of both codes 1.4 to 2.7 % under the transistors at the four corners and 1.2 to 2.7 % under them at the five crossings (`make model-crossings`, `doc/crossings.md`). `make records` on commit 2b897cd compares it with the extracted core over photodiode capacitances of 0.2 to 1 pF, over the noise sweep and with both selects high (`doc/model_records.md`): bandwidth within 3.7 % and overshoot within 1.1 points everywhere, while its noise density is up to 20 % high below 100 kHz, which `signoff/pending` lists.
+dcc_range sweeps the average current up to 1 mA, four times the row; where `outp - outn` stays within the window to the end, the figure is the end of the sweep, a lower bound. dcc_vos is the amplifier's own offset at 0 uA, where the loop sinks nothing; at 100 uA the residual is the OTA's offset, at most 3.0 mV. rssi_err is met with 0.04 points to spare at fast_hot (sample 6, 2 kOhm at 60 uA), where that sample's amplifier offset over 2 kOhm is the floor that the plan's review names (D1 in `doc/design_review.rst`); the open items below carry it as a risk. The planted slip of the loop, the OTA's inputs swapped, is caught by dcc_pm, which reads -96.2 to -97.1 deg with it.
 
-The margins that the architecture budgets hold on the extracted core at every corner: bandwidth at least 132 MHz, noise at most 90 nA, overshoot at most 8.5 % and phase margin at least 55 deg. The bandwidth margin is the tightest (132.9 MHz at slow_hot, 5 kOhm). At the crossings of the ranges, run outside CI, every row holds, and the 5 kOhm overshoot at ss_bcs_hot (8.84 %, or 9.56 % with the inner well junctions) is the one figure past a margin (`doc/crossings.md`, `doc/well_junctions.md`).
+Figures in bold miss a stretch row, which gates nothing, and both stretch rows are listed in `signoff/pending`. The model's rows marked "project row" gate nothing, and bw_error_pct is the specification's row model_bw, the worse of the two codes' errors. The specification asks for supply rejection, offset and power on the schematic. They are taken here on the extracted core, which holds those rows to the same limits. The core alone is bench core of `signoff/tia_core.toml`, and the headroom row is judged in `signoff/tia_headroom.toml` on the schematic, because its bench probes devices by name. In that run all three configurations ended SIGNOFF PASS: `signoff/tia.toml` with its three planted faults caught (the swapped switches by the ratio row, Cc at twice its area by bw_2k and the OTA's inputs swapped by dcc_pm), `signoff/tia_core.toml` with DRC, LVS, the core's row and the layout fault, and `signoff/tia_headroom.toml`.
+
+signoff prints "met on the schematic" beside every row of `signoff/tia.toml`, because the bias block, the dcc block and the sink pair have no layout. Each run's `cells.spice` holds tia_core as Magic extracted it, and `signoff/pending` lists the label as a tool item. signoff also notes that in the dcc_pm bench at slow_cold and in two rssi samples at slow_cold an operating point converged only through ngspice's transient fallback. In dcc_pm that is the first point of the DC sweep that finds the balance (vi at 0.3 V with 250 uA into the open amplifier), and the held point that the loop gain is read at is checked to lie within 5 mV of balance. In rssi it is the dark point at 2 kOhm, outside the range that the row judges; every later point of the sweep is a converged DC solution.
+
+The model predicts the bandwidth of both codes 1.2 to 2.4 % under the transistors at the four corners in this run, and 1.2 to 2.7 % under them at the five crossings (`make model-crossings` on commit 2b897cd, before the wire loads and the loop, `doc/crossings.md`). `make records` on commit 2b897cd compares it with the extracted core over photodiode capacitances of 0.2 to 1 pF, over the noise sweep and with both selects high (`doc/model_records.md`): bandwidth within 3.7 % and overshoot within 1.1 points everywhere, while its noise density is up to 20 % high below 100 kHz, which `signoff/pending` lists. The model has no cancellation loop yet.
+
+### Moves of the locked rows
+
+The first version's figures come from the clean-clone CI run of commit 92672e7. Two changes moved them. The wire loads of repair V1 add 13 and 12 fF at outn and outp. The second version adds the sink pair at in and xr (13 to 15 fF and 12 to 13 fF with their wires, dcc_en low) and the OTA with its wire at each W (22 fF); `doc/dcc_budgets.md` gives these per corner. The figures that moved by more than their printed digits:
+
+| Row | From (92672e7) | To (fda6b82) | Why |
+|---|---|---|---|
+| settle_2k at tt | 3.26 ns | 4.49 ns | the overshoot at tt rose from 0.85 to 1.13 %, past the 1 % band, so the settling time ends when the overshoot decays back into the band (4.47 ns) and no longer at the first entry (3.23 ns) |
+| settle_5k at tt | 4.90 ns | 5.19 ns | the same, with 1.28 to 1.61 % of overshoot |
+| overshoot_5k and overshoot_2k at fast_hot | 7.31 and 6.82 % | 7.74 and 7.23 % | the loads at W and X; V1 alone gave 7.44 and 6.95 % (`signoff run` on commit 856f9b1) |
+| bandwidth | 132.9 MHz (5 kOhm, slow_hot) | 133.2 MHz | the loads at W lift the response a little (V1 alone gave 133.4 MHz); at fast_hot the 2 kOhm bandwidth fell from 249.3 to 248.3 MHz |
+| phase margin at fast_hot | 61.7 deg | 61.3 deg | the same loads |
+| offset, psrr | 18.0, 19.4, 18.3, 17.1 mV; 51.8, 41.6, 40.1, 46.8 dB | 18.4, 18.8, 18.8, 17.4 mV; 51.0, 41.2, 40.3, 45.7 dB | the 20 seeds draw a different mismatch once the netlist holds the dcc and sink devices: at slow_cold the offset of every sample changed (sample 7 from 19.4 to 9.9 mV, sample 10 from 4.0 to 18.8 mV) while the worst moved by 0.6 mV, in a run of the offset bench on commit 856f9b1 set beside this CI run |
+| noise | 79.9 and 88.8 nA at tt and fast_hot | 80.0 and 89.0 nA | the sink pair's capacitance at X, which raises the part of the input-referred noise that grows with frequency; V1 alone left the noise unchanged |
+| model_bw | 1.90, 1.87, 1.84, 2.70 % | 1.61, 1.51, 1.60, 2.40 % | the model bench characterises the OFCC inside the new tia_top, loads included |
+
+The margins that the architecture budgets hold on the extracted core at every corner: bandwidth at least 132 MHz, noise at most 90 nA, overshoot at most 8.5 % and phase margin at least 55 deg. The bandwidth margin is the tightest (133.2 MHz at slow_hot, 5 kOhm, and 132.2 MHz at 100 uA in the cancelling mode). At the crossings of the ranges, run outside CI, every row holds, and the 5 kOhm overshoot at ss_bcs_hot (8.84 %, or 9.56 % with the inner well junctions) is the one figure past a margin (`doc/crossings.md`, `doc/well_junctions.md`).
 
 ## Running it
 
@@ -88,11 +130,11 @@ make check
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/tia.toml` | models | every row of the specification on the extracted core, the model bench and its row, and the planted switch and Cc faults |
+| `signoff/tia.toml` | models | every row of the specification on the extracted core, the rows of the cancellation loop, the model bench and its row, and the planted switch, Cc and OTA-input faults |
 | `signoff/tia_core.toml` | analog | DRC and LVS of the drawn core, its 5 kOhm bandwidth extracted, and the planted layout fault |
 | `signoff/tia_headroom.toml` | models | the project's headroom row on the schematic |
 
-`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit 92672e7 took 10.4 minutes, of which the spec check of `signoff/tia.toml` took 517 s and its two faults 14 s. DRC of the core took 5 s and LVS 2 s in that run.
+`bash .ci/run` runs `make check` from a clean clone and prints the open items at the end. On 8 cores the CI run of commit fda6b82 took 24.4 minutes (1464 s), of which the spec check of `signoff/tia.toml` took 1251 s and its three faults 102 s. DRC of the core took 8 s and LVS 2 s in that run. The cancellation loop's benches more than doubled the spec check, which took 517 s in the CI run of commit 92672e7.
 
 While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one corner through `signoff sim`. Add `CONFIG=signoff/tia_headroom.toml` for the op bench. These runs are made outside CI and recorded in `doc/`:
 
@@ -103,6 +145,7 @@ While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one 
 | `make wells` | ac, step and loop on the extracted core with the inner well junctions (`doc/well_junctions.md`) |
 | `make contributions` | the noise of every device, on the schematic (`doc/noise_contributions.md`) |
 | `make model-crossings` | the model bench at the five crossings (`doc/crossings.md`) |
+| `make dcc-budgets` | the budgets of the cancellation loop at the CI corners: slew, headroom, capacitance, common-mode range, noise shares and offset (`doc/dcc_budgets.md`) |
 | `make records` | the model against ac, step, noise and loop on the extracted core at the CI corners, over the photodiode capacitance and with both selects high (`doc/model_records.md`). `make records-doc` writes the record again from the last run. |
 | `make plots`, `make layout-png` | the datasheet's curves and the layout picture |
 
@@ -114,7 +157,9 @@ While you design, `make bench BENCH=step CORNER=fast_hot` runs one bench at one 
 | `ip/tia_fb.spice` | feedback network: 2 kOhm (4 units) and 5 kOhm (10 units) rppd strings, a switch at the X end of each, Cc with its zero resistor and switch |
 | `ip/tia_core.spice` | main and replica OFCC with their feedback networks, the drawn block |
 | `ip/bias.spice` | cascoded mirrors from iref for every OFCC current source, and vref from a replica of the follower stack |
-| `ip/tia_top.spice` | tia_core, bias, the replica's dummy capacitor, the W straps and the well junctions at X and W |
+| `ip/sink.spice` | the sink pair: 10 nmos units with rppd degeneration at in and 10 equal dummy units at xr, gates at vss |
+| `ip/dcc.spice` | the cancellation loop: the OTA (a follower and a long device sharing a source on each side, behind 48 kOhm isolation resistors, with more bias at 2 kOhm), C_I of 10 pF, the clamp of vi, the copy unit and the pmos mirror to rssi |
+| `ip/tia_top.spice` | tia_core, bias, the sink pair, dcc, the replica's dummy capacitor, the W straps, the wire loads of what is not drawn and the well junctions at X and W |
 | `layout/` | the script that draws tia_core, and the project's own LU.b check |
 | `bench/` | one ngspice deck per figure, the bench photodiode, the limiting stage, the front-end loads and the configurations run outside CI |
 | `measure/` | the measurement code that the decks' post scripts run, see `measure/README.md` |
@@ -155,12 +200,24 @@ The extraction holds no junction between an n-well and the substrate. The wells 
 | outn | output | W of the main OFCC |
 | outp | output | W of the replica OFCC |
 | zcm, zcr | output | Z-copy currents of the main and the replica |
+| rssi | output | signal strength: a tenth of the sink current, out of the pin into a load to vss of up to 20 kOhm |
 | sel2k, sel5k | input | static 0 or vdd, each selects its feedback string |
+| dcc_en | input | static 0 or vdd; high closes the average photocurrent cancellation loop |
 | iref | input | 50 uA reference current into the pin |
 | vpd | input | return of the dummy capacitor, tied to the photodiode cathode bias |
 | vdd, vss | supply | 3.0 to 3.6 V, ground |
 
-sel5k alone gives 5 kOhm and sel2k alone gives 2 kOhm. Both high give about 1.43 kOhm, which is not specified. Both low open the loop. Cc is enabled by sel2k inside tia_top.
+Drive the selects and dcc_en as static levels, each through its own driver (the benches use 1 kOhm), and load rssi with at most 20 kOhm to vss (the benches use 20 kOhm of rppd). Cc is enabled by sel2k inside tia_top.
+
+| sel2k | sel5k | dcc_en | Mode |
+|---|---|---|---|
+| 0 | vdd | 0 | 5 kOhm, the mode of the specification's rows |
+| vdd | 0 | 0 | 2 kOhm, the mode of the specification's rows |
+| vdd | vdd | 0 | about 1.43 kOhm, not specified and not characterised with the loop |
+| 0 | 0 | 0 or vdd | the OFCC's loop open, for characterising it; the clamp holds vi at vss, so the sink stays off |
+| one or both high | as the row above | vdd | the gain of the selects, with the average photocurrent cancelled and reported on rssi |
+
+With dcc_en low, or with both selects low, a clamp in the dcc block holds vi within a few mV of vss, so the sink carries no current and rssi reads zero. The clamp also holds with both selects low because the cancellation loop around the open OFCC would cross over near 2 MHz with about 20 deg of margin. The loop sinks current only: it cancels a photocurrent into `in` and leaves a negative offset of the amplifier where it is, with vi at vss. rssi reads the sink current, which is the average photocurrent plus the amplifier's offset over R_F (up to about 4 uA at 5 kOhm and 10 uA at 2 kOhm), so it is a measure of the light within 10 % above 60 uA and within 6 uA below.
 
 ## Open items
 
@@ -169,5 +226,18 @@ sel5k alone gives 5 kOhm and sel2k alone gives 2 kOhm. Both high give about 1.43
 - LU.b. The kit's deck passes an N+ area that only touches the ties grown by 20 um, so `layout/latchup.py` measures every point of N+ active outside NWell on the drawn core and fails unless none lies more than 20 um from a tie. It runs in `make check` and is tested on small drawn cases in `tests/test_latchup.py`. The worst point of the drawn core lies 12.35 um from a tie.
 - The n-well junctions, which the extraction leaves out (see Layout).
 - The label "schematic" that signoff gives the figures of the extracted core (see Results).
+
+It also lists what the second version has not built yet: the sink pair, the dcc block and the bias block are not drawn, so tia_top is not extracted whole; the model has no cancellation loop and the datasheet no curves of the cancelling mode; the third gain code is not characterised with the loop; and the loop's benches have not been run at the crossings of the ranges.
+
+Budgets of the cancellation loop that are missed or thin, which no row judges (`doc/dcc_budgets.md`, `make dcc-budgets` on commit 92bef0c):
+
+- The dcc block draws 54 uA at 5 kOhm and 67 uA at 2 kOhm at 250 uA (tt), against 50 uA. The copy leg and the rssi output carry 25 uA each there; the plan does not say whether the rssi current counts.
+- Power-up at 2 kOhm slews vi at 37 to 41 mV/us, under 65 mV/us, because the OTA is not at full input there; dcc_settle holds the acquisition at 48 us or less.
+- The step from 250 to 20 uA slews vi at 65.8 mV/us at slow_hot, 1 % over the budget.
+
+Risks:
+
+- rssi_err has 0.04 points of margin at fast_hot (9.96 %, sample 6, 2 kOhm). The floor is the amplifier's offset over R_F, which the plan allows for. The figure moves with the mismatch draw, and the draws of all 20 seeds change whenever devices are added to the netlist (see the moves of the locked rows), so a later netlist may miss it. A copy unit whose drain is held at the voltage of X would take out the copy's own error, up to 1.5 % of reading (`ip/sink.spice`).
+- The OTA's 1/f corner, which the plan asks to keep under 2 kHz, was not measured on its own; dcc_noise and the dcc block's noise share (11.9 to 15.4 nA against 20 nA) cover its effect.
 
 The specification's wide-metal spacing rules (Metal1 to Metal5 and TopMetal2) are in the kit's KLayout deck, which the sign-off's DRC runs on the drawn core at every landing, so no second check is written for them.

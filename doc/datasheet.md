@@ -10,12 +10,14 @@ The front end converts the current of a photodiode into a differential voltage f
 | outn | output | W of the main OFCC |
 | outp | output | W of the replica OFCC |
 | zcm, zcr | output | Z-copy currents of the main and the replica, a quarter of each loop's error current |
+| rssi | output | signal strength, a tenth of the sink current out of the pin, into a load to vss of up to 20 kOhm |
 | sel2k, sel5k | input | static gain selects, 0 or vdd |
+| dcc_en | input | static 0 or vdd; high closes the average photocurrent cancellation loop |
 | iref | input | 50 uA reference current into the pin |
 | vpd | input | return of the dummy capacitor, tie it to the photodiode cathode bias |
 | vdd, vss | supply | 3.0 to 3.6 V, ground |
 
-A photocurrent flowing into `in` raises `outp - outn`. The Z-copy outputs carry the loops' error currents, not the photocurrent, so a signal-strength or DC-cancellation loop must sense W.
+A photocurrent flowing into `in` raises `outp - outn`. The Z-copy outputs carry the loops' error currents, not the photocurrent; the cancellation loop senses W, and `rssi` reports the photocurrent.
 
 ## Gain codes
 
@@ -39,7 +41,9 @@ Drive the select pins as static levels. The switches sit at the X end of each st
 | photodiode leakage | 100 MOhm to vpd |
 | output load | the limiting stage through 2 pF AC coupling (2 us), about 0.2 pF of pair input and 20 fF of wiring on each output |
 | Z-copy load | 10 kOhm to a quiet 1.5 V |
-| select pin drive | static, through at most 1 kOhm |
+| select and dcc_en pin drive | static, through at most 1 kOhm |
+| rssi load | at most 20 kOhm to vss |
+| average photocurrent, cancelling mode | 0 to 250 uA |
 
 The corners of the sign-off are these:
 
@@ -60,38 +64,67 @@ The Z node of each OFCC carries a cap_cmim of 10.6 um square (170 fF) in series 
 
 ## Performance
 
-Every figure below says what it was simulated on. "extracted" is the core of tia_core as Magic extracted it, with the bias block, the dummy and the well junctions of tia_top on the schematic, in the clean-clone CI run of commit 92672e7 (`bash .ci/run` with an empty HOME, exit 0). "schematic" is the netlist as drawn in `ip/`, judged by `signoff/tia_headroom.toml` in the same run, and "model" is the OFCC model that the model bench of that run fitted at the same corner. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
+Every figure below says what it was simulated on. "extracted" is the core of tia_core as Magic extracted it, with the bias block, the dcc block, the sink pair, the dummy and the well junctions of tia_top on the schematic, in the clean-clone CI run of commit fda6b82 (`bash .ci/run` with an empty HOME, exit 0). "schematic" is the netlist as drawn in `ip/`, judged by `signoff/tia_headroom.toml` in the same run, and "model" is the OFCC model that the model bench of that run fitted at the same corner. The rows below run with dcc_en low. Offset and supply rejection are the worst of 20 fixed-seed mismatch samples at each corner.
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | extracted | 2.498 | 2.499 | 2.497 | 2.496 |
-| bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 191.9 | 144.3 | 139.0 | 249.3 |
-| bandwidth, 5 kOhm (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
-| input-referred noise, 5 kOhm (nA rms) | at most 100 | extracted | 79.9 | 68.7 | 84.9 | 88.8 |
-| settling to 1 %, 2 kOhm (ns) | at most 15 | extracted | 3.26 | 5.16 | 4.95 | 4.71 |
-| settling to 1 %, 5 kOhm (ns) | at most 15 | extracted | 4.90 | 5.20 | 4.79 | 5.08 |
-| overshoot, 2 kOhm (%) | at most 10 | extracted | 0.85 | 0.00 | 0.00 | 6.82 |
-| overshoot, 5 kOhm (%) | at most 10 | extracted | 1.28 | 0.00 | 0.29 | 7.31 |
-| 10 MHz supply rejection (dB) | at least 30 | extracted | 51.8 | 41.6 | 40.1 | 46.8 |
-| differential offset, 5 kOhm (mV) | at most 40 | extracted | 18.0 | 19.4 | 18.3 | 17.1 |
-| power at 3.3 V, 27 C (mW) | at most 20 | extracted | 4.54 | | | |
-| PRBS7 eye at the limiting stage (%) | at least 50 | extracted | 98.1 | 97.5 | 97.1 | 96.1 |
-| worst phase margin of four loops (deg) | at least 45 | extracted | 66.9 | 69.7 | 68.0 | 61.7 |
-| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.3 | **-39.4** | -62.2 |
-| noise, stretch (nA rms) | at most 70 | extracted | **79.9** | 68.7 | **84.9** | **88.8** |
-| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.90 | 1.87 | 1.84 | 2.70 |
-| bandwidth, 2 kOhm (MHz), project row | | model | 188.2 | 142.3 | 136.8 | 242.6 |
-| bandwidth, 5 kOhm (MHz), project row | | model | 175.2 | 133.8 | 130.5 | 224.5 |
+| ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | extracted | 2.498 | 2.499 | 2.496 | 2.496 |
+| bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 192.1 | 144.9 | 139.4 | 248.3 |
+| bandwidth, 5 kOhm (MHz) | at least 120 | extracted | 178.2 | 136.8 | 133.2 | 227.5 |
+| input-referred noise, 5 kOhm (nA rms) | at most 100 | extracted | 80.0 | 68.8 | 85.1 | 89.0 |
+| settling to 1 %, 2 kOhm (ns) | at most 15 | extracted | 4.49 | 5.02 | 4.82 | 4.77 |
+| settling to 1 %, 5 kOhm (ns) | at most 15 | extracted | 5.19 | 5.03 | 4.69 | 5.16 |
+| overshoot, 2 kOhm (%) | at most 10 | extracted | 1.13 | 0.03 | 0.07 | 7.23 |
+| overshoot, 5 kOhm (%) | at most 10 | extracted | 1.61 | 0.04 | 0.54 | 7.74 |
+| 10 MHz supply rejection (dB) | at least 30 | extracted | 51.0 | 41.2 | 40.3 | 45.7 |
+| differential offset, 5 kOhm (mV) | at most 40 | extracted | 18.4 | 18.8 | 18.8 | 17.4 |
+| power at 3.3 V, 27 C (mW) | at most 20 | extracted | 4.55 | | | |
+| PRBS7 eye at the limiting stage (%) | at least 50 | extracted | 98.0 | 97.6 | 97.2 | 95.9 |
+| worst phase margin of four loops (deg) | at least 45 | extracted | 66.5 | 69.4 | 67.7 | 61.3 |
+| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.2 | **-39.4** | -62.3 |
+| noise, stretch (nA rms) | at most 70 | extracted | **80.0** | 68.8 | **85.1** | **89.0** |
+| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.61 | 1.51 | 1.60 | 2.40 |
+| bandwidth, 2 kOhm (MHz), project row | | model | 189.0 | 143.1 | 137.4 | 242.3 |
+| bandwidth, 5 kOhm (MHz), project row | | model | 176.1 | 134.8 | 131.1 | 224.4 |
 | ratio, project row | | model | 2.498 | 2.499 | 2.497 | 2.496 |
-| input-referred noise, 5 kOhm (nA rms), project row | | model | 80.9 | 68.9 | 84.7 | 90.9 |
-| 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.0 | 136.3 | 132.9 | 228.4 |
+| input-referred noise, 5 kOhm (nA rms), project row | | model | 81.0 | 69.0 | 84.9 | 90.9 |
+| 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.2 | 136.8 | 133.2 | 227.5 |
 | least V_DS - V_DS,sat, project row (mV) | at least 100 | schematic | 178 | 161 | 118 | 124 |
 
 Figures in bold miss a stretch row, which gates nothing. The model rows are the project's own and gate nothing, except bw_error_pct, which is the specification's row model_bw. The figures of the model against photodiode capacitances from 0.2 to 1 pF, over the noise sweep and for the third gain code are in doc/model_records.md, with every disagreement over 10 % listed. There the model's overshoot is within 1.1 points of the step bench and its bandwidth within 3.7 %, while its noise density is up to 20 % high below 100 kHz, where the noise of vref, which is common to both halves and cancels in `outp - outn`, is counted in each half. Use the transistor figures for noise.
 
+## Cancelling mode
+
+With dcc_en high and a gain selected, the average photocurrent is returned to vss by a sink at `in`, and `outp - outn` carries the signal alone. The OTA of the dcc block senses outn and outp through 48 kOhm resistors and integrates their difference on C_I (10 pF of cap_cmim) into vi. vi drives ten sink units at `in`, each an nmos with 5.2 kOhm of rppd at its source, until the sink carries the average current; ten equal units at the replica's X, with their gates at vss, give the replica the same capacitance. The transimpedance becomes a band-pass whose low corner rises with the average current, from 6 to 8 kHz at 20 uA to 19 to 24 kHz at 250 uA (f_hp = R_F g_s gm_I / (2 pi C_I), with g_s the degenerated sink's transconductance). In the 2 kOhm code the OTA carries four times the bias, which gives it 2.3 times the gm, so the corner is about the same in both codes.
+
+Each side of the OTA is a follower and a long device that share a source. At rest the long device carries about a 140th of the bias, which sets a small gm for a low corner, and at full input it carries the whole bias (2 uA, 8 uA at 2 kOhm), so vi slews at 65 mV/us or more at full input and the loop acquires within 48 us after power-up or a step between 20 and 250 uA.
+
+`rssi` sources a tenth of the sink current: a copy unit, one unit of the sink, feeds a pmos mirror. The loop nulls `outp - outn` to the OTA's offset rather than the net current at X, so rssi reads the average photocurrent plus the amplifier's offset over R_F (up to about 4 uA at 5 kOhm and 10 uA at 2 kOhm). It tracks the light within 10 % of reading above 60 uA and within 6 uA below, from 10 to 250 uA.
+
+A clamp holds vi within a few mV of vss while dcc_en is low or both selects are low, so the sink carries no current and the front end behaves as without the loop. The loop sinks current only: a negative offset of the amplifier stays where it is, with vi at vss.
+
+The figures come from the extracted core with the loop on the schematic, in the CI run named under Performance. Where a row covers both codes, the figure is the worse one.
+
+| Figure, cancelling mode | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| dcc_range: largest average current with `outp - outn` within 40 mV (uA) | at least 250 | extracted | 1000 (sweep end) | 1000 (sweep end) | 815 | 1000 (sweep end) |
+| dcc_hp: low corner at 20 and 250 uA (kHz) | at most 30 | extracted | 22.9 | 24.1 | 18.7 | 21.6 |
+| dcc_bw: bandwidth at 100 uA (MHz) | at least 120 | extracted | 177.3 | 135.6 | 132.2 | 226.7 |
+| dcc_eye_tt: PRBS7 eye, 20 uA pp on 100 uA (%) | at least 50 | extracted | 98.1 | | | |
+| dcc_eye: the same at every corner (%) | at least 50 | extracted | 98.1 | 98.0 | 97.7 | 96.2 |
+| dcc_noise: input-referred noise at 20 uA, 5 kOhm (nA rms) | at most 100 | extracted | 82.9 | 71.6 | 87.5 | 91.9 |
+| dcc_vos: residual `outp - outn` at 0 and 100 uA (mV) | at most 40 | extracted | 18.4 | 18.8 | 18.8 | 17.4 |
+| dcc_psrr: 10 MHz supply rejection at 100 uA (dB) | at least 30 | extracted | 47.1 | 40.9 | 40.2 | 43.8 |
+| dcc_settle: acquisition after power-up, to 250 uA and to 20 uA (us) | at most 200 | extracted | 40.0 | 39.5 | 47.9 | 40.0 |
+| dcc_pm: phase margin of the loop at 20 and 250 uA (deg) | at least 60 | extracted | 83.0 | 82.9 | 83.8 | 82.9 |
+| dcc_off: sink current with both selects low, dcc_en high (uA) | at most 0.1 | extracted | 0.00004 | 0.0000001 | 0.00007 | 0.0026 |
+| rssi_err: tracking error of rssi from 10 to 250 uA (%) | at most 10 | extracted | 8.76 | 7.51 | 7.47 | 9.96 |
+
+dcc_range sweeps up to 1 mA; where `outp - outn` stays within 40 mV to the end, the figure is the end of the sweep, a lower bound. The budgets of the loop (slew, headroom, capacitance at the ports, noise shares, offset, supply current) are in `doc/dcc_budgets.md`. The curves of the cancelling mode come later, with the loop in the model.
+
 ## Curves
 
-The transimpedance of `outp - outn` against frequency, at both codes and all four corners, from the ac bench on the extracted core (CI run of commit 92672e7):
+The transimpedance of `outp - outn` against frequency, at both codes and all four corners, from the ac bench on the extracted core with dcc_en low (CI run of commit fda6b82, drawn by `make plots`):
 
 ![Transimpedance](transimpedance.png)
 
@@ -121,7 +154,7 @@ print(model.bandwidth(params, "5k", c_pd=0.7e-12) / 1e6, "MHz")
 
 ## Layout
 
-The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit 92672e7. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea, which the layout script has drawn unchanged since:
+The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit fda6b82. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea, which the layout script has drawn unchanged since:
 
 ![Layout of tia_core](layout.png)
 
@@ -133,4 +166,4 @@ The short benches were also run outside CI at five crossings of the ranges, on t
 
 ## Limits of this version
 
-The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. The version has no DC photocurrent cancellation and no signal-strength output. At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.
+The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. The cancellation loop and the sink pair are not drawn; they run as schematics with estimated wire loads, and the loop's benches have not been run at the crossings of the ranges. The dcc block draws 54 uA at 5 kOhm and 67 uA at 2 kOhm at 250 uA, over the plan's 50 uA, half of it in the copy leg and the rssi output. rssi_err is met with 0.04 points to spare at fast_hot. At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.

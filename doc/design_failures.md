@@ -89,3 +89,25 @@ The figures come from `signoff sim signoff/tia.toml model --corner C` on the ext
 | bw_error_pct of 11.7 % at fast_hot (model 220 MHz against 249 MHz at 2 kOhm) with every relation fitted from 1 kHz to 3 GHz | The current gain alpha has a second pole near 500 MHz and peaks near 100 MHz. A one-pole fit over the whole band missed the phase at the crossover, which cost 7 to 11 % of bandwidth when only alpha was taken from its fit and every other relation from the measured data. | First the port RCs and the gains were fitted from 10 MHz to 1 GHz, which met the row at every corner (worst +8.4 % at slow_cold) but gave a C_X of 55 to 79 fF, because the X port's impedance rises above 300 MHz. Then the port RCs kept the whole band and the gains were fitted from a quarter to three times their setting's bandwidth, which gave -4.7 to +3.3 % (commit bfa78ed). After the review of the model (M1 in the design review) the X port carries the follower's inductance and is fitted from 20 MHz to 1 GHz, and the clean-clone CI run of commit 92672e7 gives 1.84 to 2.70 % at the four corners. |
 | Half-size C_Zf, first choice of the model fault, stalled the loop bench at fast_hot | The operating point failed under both gmin and source stepping, and the transient operating point had not finished after 20 min. A fault that runs into the time-out at every corner would stall CI. | The model fault is Cc at twice its area, caught by bw_2k on the ac bench. |
 | LVS of the core failed when the Cc plate was enlarged or R_zf shortened in `layout/tia_core.py` | The plate via onto Cc sits at the head of R_zf with a Metal5 island under it. A larger plate or a moved head put that island inside the Metal5 bottom plate of Cc, which shorted Z to the Cc plate. | The enlarged Cc of the fault keeps its right edge where it is and grows to the left. Any later change of C_Zf, Cc or R_zf must keep the plate vias off the bottom plates. |
+
+## Cancellation loop and signal-strength output
+
+The figures come from single-bench runs (`signoff sim signoff/tia.toml BENCH --corner C`, or `bench/outside_ci_dcc.toml` for the budget decks) made while the loop was designed, on the extracted core with the dcc block, the sink pair and bias as schematics. The failing versions were never committed. The circuit that was taken is that of commit 92bef0c.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The slew of vi after the step from 250 to 20 uA was 52.4 mV/us at slow_hot and 57.9 mV/us at slow_cold (5 kOhm), under the plan's 65 mV/us, with 1 uA of OTA bias (3 uA more at 2 kOhm) | After the step down, outn stops near 1.93 V at slow_hot and 3.0 V, so the OTA sees about 0.47 V, barely past its linear range, and only part of the bias is steered to the sinking side. 1.5 uA gave 60.2 mV/us at slow_hot. | The bias is 2 uA, and 6 uA more at 2 kOhm: 65.8 mV/us at slow_hot and 72.1 mV/us at slow_cold. gm rises 1.6 times with it (0.42 to 0.67 uS at 5 kOhm, tt, `make dcc-budgets`), so f_hp at 250 uA rose from 15.6 to 24.1 kHz at slow_cold, under the 30 kHz of dcc_hp. |
+| dcc_pm read 86 deg at 5 kOhm and 250 uA at slow_cold with its crossover at 131 kHz, while dcc_ac put f_hp at 24 kHz there | The bench found the balance with a servo from outp - outn to vi. At that point the operating point failed under gmin and source stepping, and ngspice's transient operating point left vi at 1.41 V against 1.58 V at the balance, with outp - outn at 446 mV. The loop gain was read at another operating point, and the run still printed a margin. | A DC sweep of the hold source finds the vi at which outp equals outn, and the measurement fails when outp - outn at the held point is more than 5 mV from zero (`tests/test_dcc.py`). 5 kOhm at 250 uA now crosses at 26.7 kHz with 82.9 deg. |
+| With the OTA's inputs swapped, a plain operating point of dcc_pm landed on a rail of vi, where no loop gain can be read | The swapped loop has an unstable balance that the solver does not keep. | vi is held through an inductor that is open in the ac sweep, at the balance that the DC sweep finds, and the loop gain keeps its sign (the planted fault reads -97 deg at tt). |
+| dcc_settle refused its power-up event at 0 | A transient with `uic` writes its first point at 1 ns, not at 0, so an event at 0 lay before the record. | An event may start up to 1e-5 of the record's length before its first point (EVENT_START_SLACK in `measure/figures.py`). |
+| dcc_pm failed on a missing v(xdut.vi) | Its tia_top is the generated copy with vi opened into the probe's two sides, so vi is v(vi_a) there. | Each bench names the vector of its vi, and the rising-vi check reads that vector. |
+| dcc_range stalled past about 1.3 mA | There the amplifier leaves its window, the DC sweep needs the transient operating point, and that takes minutes a point. | The sweep ends at 1 mA, four times the row. When outp - outn never leaves the 40 mV window the figure is the end of the sweep, a lower bound, and the post step says so. |
+| At 1.5 times the chosen unit resistor, in sat 2.0 fF above xr at 250 uA and slow_hot, the whole of the plan's 2 fF | An on sink unit shows X its source node through its drain-to-source gain, which grows as V_DS falls toward V_DS,sat, so the degeneration loads X as the current rises. | R_S is 5.2 kOhm a unit (0.52 kOhm in all): 1.63 fF at 250 uA, slow_hot, with 0.65 V of headroom left at 250 uA there. |
+| A sink unit 2 um long moved rssi by up to 1.8 % | The copy unit's drain sits up to 1.1 V above X, and its current follows its drain voltage. | The units are 2.5 um long (1.5 %), and the copy's pmos diode is sized so that the error at 60 uA and fast_hot balances the copy's margin at 250 uA and slow_hot. |
+
+## Sign-off runs
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The build of a planted fault failed in a whole run of `signoff/tia.toml` on the working tree of commit 856f9b1 | The kit's PCell library writes and deletes a temporary file while it loads, and another process on the machine loaded the same library at that moment. The project draws one layout at a time. | None in the project. The faults were built and caught in the clean-clone CI runs of commits ffbbe39 and fda6b82. |
+| The model bench gave no value at any corner in the clean-clone CI run of commit ffbbe39, so `signoff/tia.toml` ended SIGNOFF FAIL while every other row was met | The bench's command simulates the cells that its `cell` key lists, through $SIGNOFF_NETLIST, and tia_top now instantiates dcc and sink, which that list lacked ("unknown subckt: xdut.xsink"). The benches that were run one at a time while designing did not include the model bench. | The model bench lists tia_core, bias, dcc and sink (commit fda6b82). |

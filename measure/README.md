@@ -154,7 +154,7 @@ These benches run with the average-photocurrent cancellation loop closed. Their 
 | dcc_vos | op | none, the op plot holds v(outp), v(outn), v(xdut.vi) | 5k at 0,100e-6 |
 | dcc_psrr | op, ac | as psrr | 2k,5k |
 | dcc_settle | tran | time, v(drive), v(outp), v(outn), v(vdd), v(sel2k), v(sel5k), v(dcc_en) | 2k,5k |
-| dcc_pm | op, ac, ac | frequency, v(vi_a), v(vi_b), i(vprobe) | 2k,5k at 20e-6,250e-6 |
+| dcc_pm | op, ac, ac | v(vi_a), v(outp), v(outn) in op; frequency, v(vi_a), v(vi_b), i(vprobe) in ac | 2k,5k at 20e-6,250e-6 |
 | dcc_off | op | none, the op plot holds v(xdut.vi), i(vrssi) | open |
 | rssi | op, dc | v(v-sweep), i(vrssi) | 2k,5k |
 
@@ -164,7 +164,7 @@ A dc plot must sweep the voltage source of the drive. ngspice writes its scale a
 
 The dcc_settle deck steps the drive at the instants of `--events`, which are power-up, a step up and a step down, in that order. From 2 us after each event up to the next one, v(drive) must stay within 1 % of its span. At the second and third events it must change by more than 10 % of its span, rising at the second and falling at the third. An output still outside the window at the end of an interval gives the whole interval, which is printed as a lower bound with a note on stderr.
 
-The dcc_pm deck breaks the loop with the loop probe above, with `vi_a` on the driving side, `vi_b` on the driven side and the sources `vprobe` and `iprobe`. The sign of T is kept. The phase is unwrapped from 0 deg when T is positive at the lowest frequency and from -180 deg when it is negative, so a loop turned positive reads a margin of 0 deg or less and is printed, not refused.
+The dcc_pm deck breaks the loop with the loop probe above, with `vi_a` on the driving side, `vi_b` on the driven side and the sources `vprobe` and `iprobe`. The sign of T is kept. The phase is unwrapped from 0 deg when T is positive at the lowest frequency and from -180 deg when it is negative, so a loop turned positive reads a margin of 0 deg or less and is printed, not refused. The deck holds vi at the balance, and a group whose op plot puts `outp - outn` more than 5 mV from zero fails (DCC_PM_BALANCE), because its loop gain belongs to another operating point.
 
 ## Tests
 
