@@ -32,14 +32,27 @@ def value_at(frequency, values, target):
     return float(np.interp(position, axis, values))
 
 
-def bandwidth(frequency, magnitude, reference):
-    """Return the first -3 dB frequency above the reference frequency."""
+def _half_power(frequency, magnitude, reference):
+    """Check a response and return it with its level at the reference and the -3 dB limit."""
     frequency = _sweep(frequency)
     magnitude = np.abs(np.asarray(magnitude))
     level = value_at(frequency, magnitude, reference)
     if level <= 0:
         raise MeasureError(f"the response is zero at the reference {reference:g} Hz")
-    limit = level / np.sqrt(2)
+    return frequency, magnitude, level, level / np.sqrt(2)
+
+
+def _crossing(near_frequency, near_level, far_frequency, far_level, limit):
+    """Frequency where the level passes the limit, interpolated in dB against log f."""
+    decibels = 20 * np.log10([near_level, far_level])
+    target = 20 * np.log10(limit)
+    share = (decibels[0] - target) / (decibels[0] - decibels[1])
+    return float(np.exp(np.log(near_frequency) + share * np.log(far_frequency / near_frequency)))
+
+
+def bandwidth(frequency, magnitude, reference):
+    """Return the first -3 dB frequency above the reference frequency."""
+    frequency, magnitude, level, limit = _half_power(frequency, magnitude, reference)
 
     # find the first sample below the limit
     above = np.nonzero(frequency > reference)[0]
@@ -49,26 +62,18 @@ def bandwidth(frequency, magnitude, reference):
                            f"inside the sweep (ends at {frequency[-1]:g} Hz)")
     index = below[0]
 
-    # interpolate in dB against log f
+    # interpolate from the sample before it, or from the reference
     start = max(index - 1, 0)
     if frequency[start] < reference:
         low_frequency, low_level = reference, level
     else:
         low_frequency, low_level = frequency[start], magnitude[start]
-    decibels = 20 * np.log10([low_level, magnitude[index]])
-    target = 20 * np.log10(limit)
-    share = (decibels[0] - target) / (decibels[0] - decibels[1])
-    return float(np.exp(np.log(low_frequency) + share * np.log(frequency[index] / low_frequency)))
+    return _crossing(low_frequency, low_level, frequency[index], magnitude[index], limit)
 
 
 def highpass(frequency, magnitude, reference):
     """Return the first -3 dB frequency below the reference frequency, going down."""
-    frequency = _sweep(frequency)
-    magnitude = np.abs(np.asarray(magnitude))
-    level = value_at(frequency, magnitude, reference)
-    if level <= 0:
-        raise MeasureError(f"the response is zero at the reference {reference:g} Hz")
-    limit = level / np.sqrt(2)
+    frequency, magnitude, level, limit = _half_power(frequency, magnitude, reference)
 
     # find the highest sample below the reference and the limit
     under = np.nonzero(frequency < reference)[0]
@@ -79,16 +84,13 @@ def highpass(frequency, magnitude, reference):
                            f"inside the sweep; is the loop closed?")
     index = below[-1]
 
-    # interpolate in dB against log f
+    # interpolate from the sample after it, or from the reference
     upper = index + 1
     if frequency[upper] > reference:
         high_frequency, high_level = reference, level
     else:
         high_frequency, high_level = frequency[upper], magnitude[upper]
-    decibels = 20 * np.log10([high_level, magnitude[index]])
-    target = 20 * np.log10(limit)
-    share = (decibels[0] - target) / (decibels[0] - decibels[1])
-    return float(np.exp(np.log(high_frequency) + share * np.log(frequency[index] / high_frequency)))
+    return _crossing(high_frequency, high_level, frequency[index], magnitude[index], limit)
 
 
 def peaking_db(frequency, magnitude, reference):
