@@ -92,18 +92,27 @@ The model predicts the bandwidth of both codes 1.2 to 2.4 % under the transistor
 
 ### Moves of the locked rows
 
-The first version's figures come from the clean-clone CI run of commit 92672e7. Two changes moved them. The wire loads of repair V1 add 13 and 12 fF at outn and outp. The second version adds the sink pair at in and xr (13 to 15 fF and 12 to 13 fF with their wires, dcc_en low) and the OTA with its wire at each W (22 fF); `doc/dcc_budgets.md` gives these per corner. The figures that moved by more than their printed digits:
+The first version's figures come from the clean-clone CI run of commit 92672e7. Two changes moved them: the wire loads of repair V1 at outn and outp, and the second version's sink pair at in and xr and OTA at each W (`doc/dcc_budgets.md` gives their capacitance per corner). Every row but the headroom row moved in some printed digit:
 
-| Row | From (92672e7) | To (fda6b82) | Why |
+| Row | From (92672e7): tt, slow_cold, slow_hot, fast_hot | To (fda6b82) | Why |
 |---|---|---|---|
-| settle_2k at tt | 3.26 ns | 4.49 ns | the overshoot at tt rose from 0.85 to 1.13 %, past the 1 % band, so the settling time ends when the overshoot decays back into the band (4.47 ns) and no longer at the first entry (3.23 ns) |
-| settle_5k at tt | 4.90 ns | 5.19 ns | the same, with 1.28 to 1.61 % of overshoot |
-| overshoot_5k and overshoot_2k at fast_hot | 7.31 and 6.82 % | 7.74 and 7.23 % | the loads at W and X; V1 alone gave 7.44 and 6.95 % (`signoff run` on commit 856f9b1) |
-| bandwidth | 132.9 MHz (5 kOhm, slow_hot) | 133.2 MHz | the loads at W lift the response a little (V1 alone gave 133.4 MHz); at fast_hot the 2 kOhm bandwidth fell from 249.3 to 248.3 MHz |
-| phase margin at fast_hot | 61.7 deg | 61.3 deg | the same loads |
-| offset, psrr | 18.0, 19.4, 18.3, 17.1 mV; 51.8, 41.6, 40.1, 46.8 dB | 18.4, 18.8, 18.8, 17.4 mV; 51.0, 41.2, 40.3, 45.7 dB | the 20 seeds draw a different mismatch once the netlist holds the dcc and sink devices: at slow_cold the offset of every sample changed (sample 7 from 19.4 to 9.9 mV, sample 10 from 4.0 to 18.8 mV) while the worst moved by 0.6 mV, in a run of the offset bench on commit 856f9b1 set beside this CI run |
-| noise | 79.9 and 88.8 nA at tt and fast_hot | 80.0 and 89.0 nA | the sink pair's capacitance at X, which raises the part of the input-referred noise that grows with frequency; V1 alone left the noise unchanged |
-| model_bw | 1.90, 1.87, 1.84, 2.70 % | 1.61, 1.51, 1.60, 2.40 % | the model bench characterises the OFCC inside the new tia_top, loads included |
+| ratio | 2.498, 2.499, 2.497, 2.496 | 2.498, 2.499, 2.496, 2.496 | the loads at X and W, at the last digit |
+| bw_2k (MHz) | 191.9, 144.3, 139.0, 249.3 | 192.1, 144.9, 139.4, 248.3 | the loads at W lift the response a little at the slow corners (V1 alone gave +0.4 to 0.5 MHz, `signoff run` on commit 856f9b1), and lower it at fast_hot |
+| bw_5k (MHz) | 178.0, 136.3, 132.9, 228.4 | 178.2, 136.8, 133.2, 227.5 | the same |
+| noise (nA) | 79.9, 68.7, 84.9, 88.8 | 80.0, 68.8, 85.1, 89.0 | the sink pair's capacitance at X, which raises the part of the input-referred noise that grows with frequency; V1 alone left the noise unchanged |
+| settle_2k (ns) | 3.26, 5.16, 4.95, 4.71 | 4.49, 5.02, 4.82, 4.77 | at tt the overshoot rose from 0.85 to 1.13 %, past the 1 % band, so the settling time ends when the overshoot decays back into the band (4.47 ns after the edge) and no longer at the first entry (3.23 ns); elsewhere the loads |
+| settle_5k (ns) | 4.90, 5.20, 4.79, 5.08 | 5.19, 5.03, 4.69, 5.16 | the same, with 1.28 to 1.61 % of overshoot at tt |
+| overshoot_2k (%) | 0.85, 0.00, 0.00, 6.82 | 1.13, 0.03, 0.07, 7.23 | the loads at W and X; V1 alone gave 6.95 % at fast_hot |
+| overshoot_5k (%) | 1.28, 0.00, 0.29, 7.31 | 1.61, 0.04, 0.54, 7.74 | the same; V1 alone gave 7.44 % at fast_hot |
+| psrr (dB) | 51.8, 41.6, 40.1, 46.8 | 51.0, 41.2, 40.3, 45.7 | the 20 seeds draw a different mismatch once the netlist holds the dcc and sink devices (below) |
+| offset (mV) | 18.0, 19.4, 18.3, 17.1 | 18.4, 18.8, 18.8, 17.4 | the same redraw: at slow_cold the offset of every sample changed (sample 7 from 19.4 to 9.9 mV, sample 10 from 4.0 to 18.8 mV) while the worst moved by 0.6 mV, in a run of the offset bench on commit 856f9b1 set beside this CI run |
+| power (mW) | 4.54 | 4.55 | the OTA's bias, 4.2 uA with dcc_en low at 5 kOhm (14 uW, `doc/dcc_budgets.md`) |
+| function (%) | 98.1, 97.5, 97.1, 96.1 | 98.0, 97.6, 97.2, 95.9 | the loads at X and W |
+| stability (deg) | 66.9, 69.7, 68.0, 61.7 | 66.5, 69.4, 67.7, 61.3 | the loads at X and W; V1 alone gave 61.5 deg at fast_hot |
+| thd (dBc) | -58.9, -41.3, -39.4, -62.2 | -58.9, -41.2, -39.4, -62.3 | the loads, at the last digit |
+| model_bw (%) | 1.90, 1.87, 1.84, 2.70 | 1.61, 1.51, 1.60, 2.40 | the model bench characterises the OFCC inside the new tia_top, loads included; V1 alone gave 1.84, 1.71, 1.80 and 2.62 % |
+
+The headroom row did not move. The loads at W are 13 and 12 fF of wire from V1 and 22 fF of OTA with its wire; those at in and xr are 13 to 15 and 12 to 13 fF of sink pair with its wire.
 
 The margins that the architecture budgets hold on the extracted core at every corner: bandwidth at least 132 MHz, noise at most 90 nA, overshoot at most 8.5 % and phase margin at least 55 deg. The bandwidth margin is the tightest (133.2 MHz at slow_hot, 5 kOhm, and 132.2 MHz at 100 uA in the cancelling mode). At the crossings of the ranges, run outside CI, every row holds, and the 5 kOhm overshoot at ss_bcs_hot (8.84 %, or 9.56 % with the inner well junctions) is the one figure past a margin (`doc/crossings.md`, `doc/well_junctions.md`).
 
