@@ -86,7 +86,7 @@ dcc_range sweeps the average current up to 1 mA, four times the row; where `outp
 
 Figures in bold miss a stretch row, which gates nothing, and both stretch rows are listed in `signoff/pending`. The model's rows marked "project row" gate nothing, and bw_error_pct is the specification's row model_bw, the worse of the two codes' errors. The specification asks for supply rejection, offset and power on the schematic. They are taken here on the extracted core, which holds those rows to the same limits. The core alone is bench core of `signoff/tia_core.toml`, and the headroom row is judged in `signoff/tia_headroom.toml` on the schematic, because its bench probes devices by name. In that run all three configurations ended SIGNOFF PASS: `signoff/tia.toml` with its three planted faults caught (the swapped switches by the ratio row, Cc at twice its area by bw_2k and the OTA's inputs swapped by dcc_pm), `signoff/tia_core.toml` with DRC, LVS, the core's row and the layout fault, and `signoff/tia_headroom.toml`.
 
-signoff prints "met on the schematic" beside every row of `signoff/tia.toml`, because the bias block, the dcc block and the sink pair have no layout. Each run's `cells.spice` holds tia_core as Magic extracted it, and `signoff/pending` lists the label as a tool item. signoff also notes that in the dcc_pm bench at slow_cold and in two rssi samples at slow_cold an operating point converged only through ngspice's transient fallback. In dcc_pm that is the first point of the DC sweep that finds the balance (vi at 0.3 V with 250 uA into the open amplifier), and the held point that the loop gain is read at is checked to lie within 5 mV of balance. In rssi it is the dark point at 2 kOhm, outside the range that the row judges; every later point of the sweep is a converged DC solution.
+signoff prints "met on the schematic" beside every row of `signoff/tia.toml`, because the bias block, the dcc block and the sink pair have no layout. Each run's `cells.spice` holds tia_core as Magic extracted it, and `signoff/pending` lists the label as a tool item. signoff also notes that in the dcc_pm bench at slow_cold and in two rssi samples at slow_cold an operating point converged only through ngspice's transient fallback. In dcc_pm that is the first point of the DC sweep that finds the balance (vi at 0.3 V with 250 uA into the open amplifier), and the held point that the loop gain is read at is checked to lie within 5 mV of balance. In rssi it is the dark operating point at the start of a sweep, outside the range that the row judges; every later point of the sweep is a converged DC solution.
 
 The model predicts the bandwidth of both codes 1.2 to 2.4 % under the transistors at the four corners in this run, and 1.2 to 2.7 % under them at the five crossings (`make model-crossings` on commit 2b897cd, before the wire loads and the loop, `doc/crossings.md`). `make records` on commit 2b897cd compares it with the extracted core over photodiode capacitances of 0.2 to 1 pF, over the noise sweep and with both selects high (`doc/model_records.md`): bandwidth within 3.7 % and overshoot within 1.1 points everywhere, while its noise density is up to 20 % high below 100 kHz, which `signoff/pending` lists. The model has no cancellation loop yet.
 
@@ -226,7 +226,7 @@ Drive the selects and dcc_en as static levels, each through its own driver (the 
 | 0 | 0 | 0 or vdd | the OFCC's loop open, for characterising it; the clamp holds vi at vss, so the sink stays off |
 | one or both high | as the row above | vdd | the gain of the selects, with the average photocurrent cancelled and reported on rssi |
 
-With dcc_en low, or with both selects low, a clamp in the dcc block holds vi within a few mV of vss, so the sink carries no current and rssi reads zero. The clamp also holds with both selects low because the cancellation loop around the open OFCC would cross over near 2 MHz with about 20 deg of margin. The loop sinks current only: it cancels a photocurrent into `in` and leaves a negative offset of the amplifier where it is, with vi at vss. rssi reads the sink current, which is the average photocurrent plus the amplifier's offset over R_F (up to about 4 uA at 5 kOhm and 10 uA at 2 kOhm), so it is a measure of the light within 10 % above 60 uA and within 6 uA below.
+With dcc_en low, or with both selects low, a clamp in the dcc block holds vi within a few mV of vss (1.2 mV at most with both selects low, dcc_off in the CI run of commit fda6b82), so the sink carries no current and rssi reads zero. The clamp also holds with both selects low because the cancellation loop around the open OFCC would cross over near 2 MHz with about 20 deg of margin. The loop sinks current only: it cancels a photocurrent into `in` and leaves a negative offset of the amplifier where it is, with vi at vss. rssi reads the sink current, which is the average photocurrent plus the amplifier's offset over R_F (by the plan's estimate up to about 4 uA at 5 kOhm and 10 uA at 2 kOhm), so it is a measure of the light within 10 % above 60 uA and within 6 uA below.
 
 ## Open items
 
@@ -238,15 +238,15 @@ With dcc_en low, or with both selects low, a clamp in the dcc block holds vi wit
 
 It also lists what the second version has not built yet: the sink pair, the dcc block and the bias block are not drawn, so tia_top is not extracted whole; the model has no cancellation loop and the datasheet no curves of the cancelling mode; the third gain code is not characterised with the loop; and the loop's benches have not been run at the crossings of the ranges.
 
-Budgets of the cancellation loop that are missed or thin, which no row judges (`doc/dcc_budgets.md`, `make dcc-budgets` on commit 92bef0c):
+Budgets of the cancellation loop that are missed or thin, which no row judges (`doc/dcc_budgets.md`, `make dcc-budgets` on commit 92bef0c, with the loop on the schematic and tia_core extracted):
 
 - The dcc block draws 54 uA at 5 kOhm and 67 uA at 2 kOhm at 250 uA (tt), against 50 uA. The copy leg and the rssi output carry 25 uA each there; the plan does not say whether the rssi current counts.
-- Power-up at 2 kOhm slews vi at 37 to 41 mV/us, under 65 mV/us, because the OTA is not at full input there; dcc_settle holds the acquisition at 48 us or less.
+- Power-up at 2 kOhm slews vi at 37 to 41 mV/us, under 65 mV/us, because the OTA is not at full input there; dcc_settle holds the acquisition at 48 us or less (CI run of commit fda6b82).
 - The step from 250 to 20 uA slews vi at 65.8 mV/us at slow_hot, 1 % over the budget.
 
 Risks:
 
-- rssi_err has 0.04 points of margin at fast_hot (9.96 %, sample 6, 2 kOhm). The floor is the amplifier's offset over R_F, which the plan allows for. The figure moves with the mismatch draw, and the draws of all 20 seeds change whenever devices are added to the netlist (see the moves of the locked rows), so a later netlist may miss it. A copy unit whose drain is held at the voltage of X would take out the copy's own error, up to 1.5 % of reading (`ip/sink.spice`).
-- The OTA's 1/f corner, which the plan asks to keep under 2 kHz, was not measured on its own; dcc_noise and the dcc block's noise share (11.9 to 15.4 nA against 20 nA) cover its effect.
+- rssi_err has 0.04 points of margin at fast_hot (9.96 %, sample 6, 2 kOhm, CI run of commit fda6b82, loop on the schematic). The floor is the amplifier's offset over R_F, which the plan allows for. The figure moves with the mismatch draw, and the draws of all 20 seeds change whenever devices are added to the netlist (see the moves of the locked rows), so a later netlist may miss it. A copy unit whose drain is held at the voltage of X would take out the copy's own error, up to 1.5 % of reading by a schematic run made while the units were sized and not committed (noted in `ip/sink.spice`).
+- The OTA's 1/f corner, which the plan asks to keep under 2 kHz, was not measured on its own. dcc_noise, which integrates from 1 kHz, includes its effect, as does the dcc block's noise share (11.9 to 15.4 nA against 20 nA, `make dcc-budgets`).
 
 The specification's wide-metal spacing rules (Metal1 to Metal5 and TopMetal2) are in the kit's KLayout deck, which the sign-off's DRC runs on the drawn core at every landing, so no second check is written for them.

@@ -95,13 +95,13 @@ Figures in bold miss a stretch row, which gates nothing. The model rows are the 
 
 ## Cancelling mode
 
-With dcc_en high and a gain selected, the average photocurrent is returned to vss by a sink at `in`, and `outp - outn` carries the signal alone. The OTA of the dcc block senses outn and outp through 48 kOhm resistors and integrates their difference on C_I (10 pF of cap_cmim) into vi. vi drives ten sink units at `in`, each an nmos with 5.2 kOhm of rppd at its source, until the sink carries the average current; ten equal units at the replica's X, with their gates at vss, give the replica the same capacitance. The transimpedance becomes a band-pass whose low corner rises with the average current, from 6 to 8 kHz at 20 uA to 19 to 24 kHz at 250 uA (f_hp = R_F g_s gm_I / (2 pi C_I), with g_s the degenerated sink's transconductance). In the 2 kOhm code the OTA carries four times the bias, which gives it 2.3 times the gm, so the corner is about the same in both codes.
+With dcc_en high and a gain selected, the average photocurrent is returned to vss by a sink at `in`, and `outp - outn` carries the signal alone. The OTA of the dcc block senses outn and outp through 48 kOhm resistors and integrates their difference on C_I (10 pF of cap_cmim) into vi. vi drives ten sink units at `in`, each an nmos with 5.2 kOhm of rppd at its source, until the sink carries the average current; ten equal units at the replica's X, with their gates at vss, give the replica the same capacitance. The transimpedance becomes a band-pass whose low corner rises with the average current, from 6 to 8 kHz at 20 uA to 19 to 24 kHz at 250 uA (f_hp = R_F g_s gm_I / (2 pi C_I), with g_s the degenerated sink's transconductance). In the 2 kOhm code the OTA carries four times the bias, which gives it 2.3 times the gm (1.56 against 0.67 uS at tt, schematic OTA, `make dcc-budgets` on commit 92bef0c), so the corner is about the same in both codes.
 
-Each side of the OTA is a follower and a long device that share a source. At rest the long device carries about a 140th of the bias, which sets a small gm for a low corner, and at full input it carries the whole bias (2 uA, 8 uA at 2 kOhm), so vi slews at 65 mV/us or more at full input and the loop acquires within 48 us after power-up or a step between 20 and 250 uA.
+Each side of the OTA is a follower and a long device that share a source. At rest the long device carries about a 140th of the bias, which sets a small gm for a low corner, and at full input it carries the whole bias (2 uA, 8 uA at 2 kOhm), so vi slews at 65.8 mV/us or more at full input (schematic loop on the extracted core, `make dcc-budgets` on commit 92bef0c) and the loop acquires within 48 us (dcc_settle in the CI run named under Performance) after power-up or a step between 20 and 250 uA.
 
-`rssi` sources a tenth of the sink current: a copy unit, one unit of the sink, feeds a pmos mirror. The loop nulls `outp - outn` to the OTA's offset rather than the net current at X, so rssi reads the average photocurrent plus the amplifier's offset over R_F (up to about 4 uA at 5 kOhm and 10 uA at 2 kOhm). It tracks the light within 10 % of reading above 60 uA and within 6 uA below, from 10 to 250 uA.
+`rssi` sources a tenth of the sink current: a copy unit, one unit of the sink, feeds a pmos mirror. The loop nulls `outp - outn` to the OTA's offset rather than the net current at X, so rssi reads the average photocurrent plus the amplifier's offset over R_F (by the plan's estimate up to about 4 uA at 5 kOhm and 10 uA at 2 kOhm, for 20 mV of offset). It tracks the light within 10 % of reading above 60 uA and within 6 uA below, from 10 to 250 uA.
 
-A clamp holds vi within a few mV of vss while dcc_en is low or both selects are low, so the sink carries no current and the front end behaves as without the loop. The loop sinks current only: a negative offset of the amplifier stays where it is, with vi at vss.
+A clamp holds vi within a few mV of vss while dcc_en is low or both selects are low (1.2 mV at most with both selects low, dcc_off in the CI run named under Performance), so the sink carries no current and the front end behaves as without the loop. The loop sinks current only: a negative offset of the amplifier stays where it is, with vi at vss.
 
 The figures come from the extracted core with the loop on the schematic, in the CI run named under Performance. Where a row covers both codes, the figure is the worse one.
 
@@ -166,4 +166,4 @@ The short benches were also run outside CI at five crossings of the ranges, on t
 
 ## Limits of this version
 
-The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. The cancellation loop and the sink pair are not drawn; they run as schematics with estimated wire loads, and the loop's benches have not been run at the crossings of the ranges. The dcc block draws 54 uA at 5 kOhm and 67 uA at 2 kOhm at 250 uA, over the plan's 50 uA, half of it in the copy leg and the rssi output. rssi_err is met with 0.04 points to spare at fast_hot. At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.
+The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. The cancellation loop and the sink pair are not drawn; they run as schematics with estimated wire loads, and the loop's benches have not been run at the crossings of the ranges. The dcc block draws 54 uA at 5 kOhm and 67 uA at 2 kOhm at 250 uA and tt (schematic, `make dcc-budgets` on commit 92bef0c), over the plan's 50 uA, half of it in the copy leg and the rssi output. rssi_err is met with 0.04 points to spare at fast_hot (9.96 %, extracted core with the loop on the schematic, CI run named under Performance). At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.
