@@ -102,7 +102,7 @@ The figures come from single-bench runs (`signoff sim signoff/tia.toml BENCH --c
 | dcc_settle refused its power-up event at 0 | A transient with `uic` writes its first point at 1 ns, not at 0, so an event at 0 lay before the record. | An event may start up to 1e-5 of the record's length before its first point (EVENT_START_SLACK in `measure/figures.py`). |
 | dcc_pm failed on a missing v(xdut.vi) | Its tia_top is the generated copy with vi opened into the probe's two sides, so vi is v(vi_a) there. | Each bench names the vector of its vi, and the rising-vi check reads that vector. |
 | dcc_range stalled past about 1.3 mA | There the amplifier leaves its window, the DC sweep needs the transient operating point, and that takes minutes a point. | The sweep ends at 1 mA, four times the row. When outp - outn never leaves the 40 mV window the figure is the end of the sweep, a lower bound, and the post step says so. |
-| At 1.5 times the chosen unit resistor, in sat 2.0 fF above xr at 250 uA and slow_hot, the whole of the plan's 2 fF | An on sink unit shows X its source node through its drain-to-source gain, which grows as V_DS falls toward V_DS,sat, so the degeneration loads X as the current rises. | R_S is 5.2 kOhm a unit (0.52 kOhm in all): 1.63 fF at 250 uA, slow_hot, with 0.65 V of headroom left at 250 uA there. |
+| At 1.5 times the chosen unit resistor, `in` sat 2.0 fF above xr at 250 uA and slow_hot, the whole of the plan's 2 fF | An on sink unit shows X its source node through its drain-to-source gain, which grows as V_DS falls toward V_DS,sat, so the degeneration loads X as the current rises. | R_S is 5.2 kOhm a unit (0.52 kOhm in all): 1.63 fF at 250 uA, slow_hot, with 0.65 V of headroom left at 250 uA there (`make dcc-budgets` on commit 92bef0c). |
 | A sink unit 2 um long moved rssi by up to 1.8 % | The copy unit's drain sits up to 1.1 V above X, and its current follows its drain voltage. | The units are 2.5 um long (1.5 %), and the copy's pmos diode is sized so that the error at 60 uA and fast_hot balances the copy's margin at 250 uA and slow_hot. |
 
 ## Sign-off runs
