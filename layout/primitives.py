@@ -1,8 +1,16 @@
 # Drawing primitives shared by the layout scripts
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import pya
+
+# Give the kit's PCell library a temporary folder of its own. It writes and deletes its preprocessed
+# modules under fixed names in the temporary folder, so two scripts loading at once would collide.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
 sys.path.insert(0, KIT + "/python")
