@@ -23,13 +23,14 @@ xwvbpc vbpc vss cparasitic c=2f $ 20 um
 
 * average photocurrent cancellation
 * The sink pair sits below the core's input and the dcc block below the core's centre.
-xsink in xr vis vss sink
-xdcc outp outn vi rssi dcc_en sel2k sel5k vbn vdd vss dcc
+xsink in xr vis cd vss sink
+xdcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd vss dcc
 xwsinkin in vss cparasitic c=4f $ sink to in, 42 um
 xwsinkxr xr vss cparasitic c=4f $ dummy sink to xr, 42 um, as in
 xwdccn outn vss cparasitic c=10f $ outn down the core's left side to the dcc inputs, 100 um
 xwdccp outp vss cparasitic c=10f $ outp down the right side, as outn
 xwvi vi vss cparasitic c=2f $ dcc to the sink gates, 20 um
+xwcd cd vss cparasitic c=2f $ copy unit in the sink row to the mirror in dcc, 20 um
 xwdccbias vbn vss cparasitic c=6f $ bias bus down the core's side, 60 um
 
 * well junctions at the ports

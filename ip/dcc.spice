@@ -1,5 +1,5 @@
 * Average photocurrent cancellation
-.subckt dcc outp outn vi rssi dcc_en sel2k sel5k vbn vdd vss
+.subckt dcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd vss
 * Junction areas are left at 0, so the kit model computes them from w and ng.
 
 * input isolation
@@ -45,11 +45,10 @@ xclp2 clamp sel2k clp vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ least size
 xclp3 clp sel5k vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ least size
 xclamp vi clamp vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ holds vi within a few mV of vss against the largest output, 8 uA at 2 kOhm
 
-* copy unit and signal-strength mirror
-* The diode's V_SG sets how far the copy's drain sits above X, and the copy's current follows that drain
-* voltage. W/L 2.4 balances the error at 60 uA, fast_hot, against the copy's margin at 250 uA, slow_hot.
-xcopy cd vi cs vss sg13_hv_nmos w=2u l=2.5u ng=2 $ one sink unit, so rssi carries I_sink / 10
-xrcopy cs vss vss rppd w=1u l=20u b=0 $ the sink's unit resistor
+* signal-strength mirror
+* The copy unit sits in the sink row. The diode's V_SG sets how far the copy's drain cd sits above X,
+* and the copy's current follows that drain voltage. W/L 2.4 balances the error at 60 uA, fast_hot,
+* against the copy's margin at 250 uA, slow_hot.
 xdiode cd cd ds vdd sg13_hv_pmos w=24u l=10u ng=4 $ W/L 2.4, 10 um long for output resistance and matching
 xrdiode vdd ds vss rppd w=1u l=20u b=0 $ the sink's 5.2 kOhm unit, 0.13 V at 25 uA
 xoutput rssi cd os vdd sg13_hv_pmos w=24u l=10u ng=4 $ sources I_sink / 10 out of rssi, matches xdiode

@@ -1,5 +1,5 @@
 * Photocurrent sink pair
-.subckt sink x xr vi vss
+.subckt sink x xr vi cd vss
 * Junction areas are left at 0, so the kit model computes them from w and ng.
 
 * sink units at x
@@ -26,6 +26,10 @@ xsink9 x vi sink9 vss sg13_hv_nmos w=2u l=2.5u ng=2 $ as xsink1
 xrsink9 sink9 vss vss rppd w=1u l=20u b=0 $ as xrsink1
 xsink10 x vi sink10 vss sg13_hv_nmos w=2u l=2.5u ng=2 $ as xsink1
 xrsink10 sink10 vss vss rppd w=1u l=20u b=0 $ as xrsink1
+
+* copy unit, a sink unit whose drain carries I_sink / 10 to the signal-strength mirror in dcc
+xcopy cd vi copy vss sg13_hv_nmos w=2u l=2.5u ng=2 $ sized as xsink1, in the same row
+xrcopy copy vss vss rppd w=1u l=20u b=0 $ as xrsink1, in the same array
 
 * dummy units at xr
 xdummy1 xr vss dummy1 vss sg13_hv_nmos w=2u l=2.5u ng=2 $ a sink unit with its gate at vss, so xr carries the capacitance of x with the sink off
