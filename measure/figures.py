@@ -371,15 +371,25 @@ def eye_opening(time, drive, output, rate, start):
     # bit grid from the drive edges
     reference = edges[0]
     offset = (edges - reference) / bit
-    if np.max(np.abs(offset - np.round(offset))) > 0.1:
+    fraction = offset - np.round(offset)
+    if np.max(np.abs(fraction)) > 0.1:
         raise MeasureError(f"the drive edges are off a {rate:g} b/s grid; check --rate")
+
+    # Take the grid's phase from every edge, because an edge out of a hold at the mean level
+    # crosses that level where it leaves it, half an edge early.
+    reference += np.median(fraction) * bit
     first = int(np.ceil((start - reference) / bit - 1e-9))
     count = int(np.floor((time[-1] - reference) / bit)) - first
     starts = reference + (first + np.arange(count)) * bit
-    bits = np.interp(starts + bit / 2, time, drive) > level
+    centres = np.interp(starts + bit / 2, time, drive)
+
+    # Leave out the bits whose drive sits at the mean, as the hold before a pattern does.
+    data = np.abs(centres - level) > 0.25 * (drive.max() - drive.min())
+    starts, bits = starts[data], centres[data] > level
 
     # latency, refined once with the measured levels
-    middle = 0.5 * (output[time >= start].max() + output[time >= start].min())
+    judged = output[time >= starts[0]]
+    middle = 0.5 * (judged.max() + judged.min())
     for _ in range(2):
         latency = _latency(time, output, middle, edges, directions)
         instants = starts + latency + bit / 2

@@ -5,6 +5,8 @@ import pytest
 
 from helpers import assert_fails, measure
 
+from measure import figures
+
 # Pattern and per-bit level errors written into tests/cases/function.sp
 BITS = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0, 1, 0, 0,
         0, 1, 1, 1, 1, 0, 0, 1, 0, 0, 0, 1, 0, 1, 1, 0, 0, 1]
@@ -46,3 +48,31 @@ def test_wrong_rate_fails(runs):
 
 def test_short_axis_fails(runs):
     assert_fails(measure("function", runs("function.sp"), "--stop", 400e-9), "stopped early")
+
+
+def held_pattern(hold_bits, rate=155.52e6, delay=1.5e-9):
+    """A drive held at its mean around a known pattern, and an output that follows it with level errors."""
+    bit = 1 / rate
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0]
+    errors = [0.0, 0.06, 0.02, 0.1]
+    time = np.arange(0, (2 * hold_bits + len(pattern)) * bit, bit / 200)
+
+    def wave(shift, scaled):
+        index = np.floor((time - shift) / bit).astype(int) - hold_bits
+        inside = (index >= 0) & (index < len(pattern))
+        clipped = np.clip(index, 0, len(pattern) - 1)
+        levels = np.take(pattern, clipped) * (1 - np.take(errors, clipped % 4) * scaled)
+        return np.where(inside, levels, 0.5)
+
+    ones = [1 - errors[k % 4] for k, level in enumerate(pattern) if level]
+    eye = 100 * min(ones) / np.mean(ones)
+    return time, wave(0, 0), wave(delay, 1), hold_bits * bit, eye
+
+
+def test_hold_before_pattern_is_left_out():
+    time, drive, output, first_edge, eye = held_pattern(hold_bits=10)
+    from_hold = figures.eye_opening(time, drive, output, 155.52e6, 0.0)
+    from_edge = figures.eye_opening(time, drive, output, 155.52e6, first_edge - 1e-9)
+    assert from_hold["eye"] == pytest.approx(eye, abs=0.5)
+    assert from_edge["eye"] == pytest.approx(from_hold["eye"], abs=1e-9)
+    assert from_hold["bits"] == from_edge["bits"] == 16
