@@ -19,7 +19,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc model-crossings dcc-budgets plots latchup layout-png clean
+.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc model-crossings dcc-budgets plots proofs latchup layout-png clean
 
 all: decks layout
 
@@ -113,9 +113,28 @@ dcc-budgets: setup decks layout
 records-doc: setup
 	$(PYTHON) -m model.records build/records --output doc
 
-# Draw the datasheet curves from the last sign-off run
-plots: setup
-	$(PYTHON) doc/plots.py build/signoff/tia/spec --output doc
+# Draw the datasheet curves from the last sign-off run, with the supply rejection swept in a run of its own
+plots: setup decks layout
+	signoff sim $(CONFIG) psrr --corner $(CI_CORNERS) --at curve=1 -j $(JOBS) --out build/curves | tee build/curves.log
+	$(PYTHON) doc/plots.py build/signoff/tia/spec --psrr build/curves/spec --output doc
+
+# Rerun at fast_hot, at the earlier settings, every bench whose time step, run length or sweep CI shortened,
+# beside the CI settings, recorded in doc/ci_time.md
+PROOF = signoff sim $(CONFIG) --corner fast_hot -j 2
+proofs: setup decks layout
+	@mkdir -p build/proofs; \
+	proof() { name=$$1; shift; echo "make: $(PROOF) $$* --out build/proofs/$$name"; \
+	  $(PROOF) "$$@" --out build/proofs/$$name > build/proofs/$$name.log 2>&1; }; \
+	proof ci step function dcc_eye thd offset psrr dcc_psrr & \
+	proof step step --at tmax=10p & \
+	proof function function --at tmax=50p & \
+	proof dcc_eye dcc_eye --at lead=400n --at tmax=50p & \
+	proof thd thd --at tmax=0.1n & \
+	proof offset offset --at tstop=1u --at tmax=1n & \
+	proof psrr psrr dcc_psrr --at curve=1 & \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for name in ci step function dcc_eye thd offset psrr; do echo "== $$name"; grep -v '^N/A' build/proofs/$$name.log; done; \
+	exit $$status
 
 # Check LU.b on the drawn core with the project's own script
 latchup: setup build/layout/tia_core.gds

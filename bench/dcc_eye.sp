@@ -8,6 +8,13 @@
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
 .param on2k=1 on5k=0 ondcc=1
 
+* run length and largest time step
+* The run starts at the settled operating point, so the pattern needs only a short lead.
+* make proofs reruns the bench at the earlier 400 ns and 50 ps.
+.param lead=50n tmax=100p
+.csparam lead={lead}
+.csparam tmax={tmax}
+
 * front end
 xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref 50u
@@ -26,16 +33,17 @@ xpd in vpd drive photodiode ipk=20u iavg=90u
 .control
 shell rm -f dcc_eye.raw
 set appendwrite
+let tstop = lead + 830e-9
 
 * 2 kOhm, from the operating point
-tran 50p 1.23u
+tran 50p $&tstop 0 $&tmax
 write dcc_eye.raw v(drive) v(lop) v(lon) v(vdd) v(sel2k) v(sel5k) v(dcc_en)
 
 * 5 kOhm on the same sample
 alterparam on2k=0
 alterparam on5k=1
 reset
-tran 50p 1.23u
+tran 50p $&tstop 0 $&tmax
 write dcc_eye.raw v(drive) v(lop) v(lon) v(vdd) v(sel2k) v(sel5k) v(dcc_en)
 .endc
 .end

@@ -8,6 +8,10 @@
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
 .param on2k=1 on5k=0 ondcc=1
 
+* sweep: 10 MHz alone, or the whole curve for the datasheet with curve=1 (make curves)
+.param curve=0
+.csparam curve={curve}
+
 * front end
 xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref 50u
@@ -28,7 +32,11 @@ set appendwrite
 * 2 kOhm
 op
 write dcc_psrr.raw v(vdd) v(sel2k) v(sel5k) v(dcc_en)
-ac dec 40 100k 1G
+if curve > 0
+  ac dec 40 100k 1G
+else
+  ac lin 3 9.9meg 10.1meg
+end
 write dcc_psrr.raw v(outp) v(outn)
 
 * 5 kOhm on the same sample
@@ -37,7 +45,11 @@ alterparam on5k=1
 reset
 op
 write dcc_psrr.raw v(vdd) v(sel2k) v(sel5k) v(dcc_en)
-ac dec 40 100k 1G
+if curve > 0
+  ac dec 40 100k 1G
+else
+  ac lin 3 9.9meg 10.1meg
+end
 write dcc_psrr.raw v(outp) v(outn)
 .endc
 .end

@@ -8,6 +8,13 @@
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
 .param on2k=1 on5k=0 ondcc=0 ramp=1
 
+* run length and largest time step
+* The pattern starts 400 ns after the supply ramp begins and the run ends 13 ns after its last bit.
+* make proofs reruns the bench at the earlier 50 ps.
+.param lead=400n tmax=200p
+.csparam lead={lead}
+.csparam tmax={tmax}
+
 * front end
 xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref pwl(0 {50u*(1-ramp)} 100n 50u)
@@ -24,6 +31,7 @@ xpd in vpd drive photodiode ipk=20u
 .control
 shell rm -f function.raw
 set appendwrite
+let tstop = lead + 830e-9
 
 * 2 kOhm: output levels at the data's mean, then the pattern from a supply ramp
 alterparam ramp=0
@@ -35,7 +43,7 @@ alterparam ramp=1
 alterparam precharge_p=$&cap_p
 alterparam precharge_n=$&cap_n
 reset
-tran 50p 1.23u uic
+tran 50p $&tstop 0 $&tmax uic
 write function.raw v(drive) v(lop) v(lon) v(vdd) v(sel2k) v(sel5k)
 
 * 5 kOhm on the same sample
@@ -52,7 +60,7 @@ alterparam ramp=1
 alterparam precharge_p=$&cap_p
 alterparam precharge_n=$&cap_n
 reset
-tran 50p 1.23u uic
+tran 50p $&tstop 0 $&tmax uic
 write function.raw v(drive) v(lop) v(lon) v(vdd) v(sel2k) v(sel5k)
 .endc
 .end

@@ -16,7 +16,7 @@ def prbs7(seed=0x7F):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--start", type=float, default=400e-9)
+    parser.add_argument("--start", type=float, default=1e-9)
     parser.add_argument("--rate", type=float, default=155.52e6)
     parser.add_argument("--edge", type=float, default=100e-12)
     parser.add_argument("--output", default="prbs7.spice")
@@ -35,10 +35,11 @@ def main():
             level = bit
 
     lines = ["* PRBS7 drive, written by bench/prbs7.py",
-             f"* {len(bits)} bits at {options.rate / 1e6:g} Mb/s from {options.start * 1e9:g} ns, {sum(bits)} ones",
+             f"* {len(bits)} bits at {options.rate / 1e6:g} Mb/s, {sum(bits)} ones, the first edge at the deck's "
+             f"parameter lead",
              "vdrive drive 0 pwl("]
     lines += [f"+ {time * 1e9:.4f}n {value:g}" for time, value in points]
-    lines.append("+ )")
+    lines.append(f"+ ) td={{lead - {options.start * 1e9:g}n}}")
     with open(options.output, "w") as stream:
         stream.write("\n".join(lines) + "\n")
     print(f"prbs7: {len(points)} points written to {options.output}", file=sys.stderr)

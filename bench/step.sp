@@ -8,6 +8,11 @@
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
 .param on2k=1 on5k=0 ondcc=0
 
+* largest time step
+* make proofs reruns the bench at the earlier 10 ps.
+.param tmax=50p
+.csparam tmax={tmax}
+
 * front end
 xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref 50u
@@ -26,14 +31,14 @@ shell rm -f step.raw
 set appendwrite
 
 * 2 kOhm
-tran 10p 120n
+tran 10p 120n 0 $&tmax
 write step.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k)
 
 * 5 kOhm on the same sample
 alterparam on2k=0
 alterparam on5k=1
 reset
-tran 10p 120n
+tran 10p 120n 0 $&tmax
 write step.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k)
 .endc
 .end

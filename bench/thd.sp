@@ -8,6 +8,12 @@
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
 .param on2k=0 on5k=1 ondcc=0
 
+* run length and largest time step
+* make proofs reruns the bench at the earlier 0.1 ns.
+.param tstop=1.2u tmax=0.25n
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+
 * front end
 xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref 50u
@@ -26,7 +32,7 @@ shell rm -f thd.raw
 set appendwrite
 
 * 5 kOhm
-tran 0.1n 1.2u 0 0.1n
+tran 0.1n $&tstop 0 $&tmax
 write thd.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k)
 .endc
 .end

@@ -99,10 +99,15 @@ def noise_density(run, output, view):
 
 def worst_sample(run, corner, frequency=10e6):
     """The psrr plots of the mismatch sample with the least rejection at 10 MHz."""
-    paths = sorted((run / "psrr").glob(f"{corner}_sample_*/psrr.raw")) or [run / "psrr" / corner / "psrr.raw"]
+    # The sign-off's psrr bench reads 10 MHz alone, so the curve comes from a run with curve=1.
+    folder = run / "psrr"
+    paths = (sorted(folder.glob(f"{corner}_curve_1.0_sample_*/psrr.raw"))
+             or [folder / f"{corner}_curve_1.0" / "psrr.raw"])
     worst, chosen = None, None
     for path in paths:
         plots = raw.read(path)
+        if any(plot.scale.size < 100 for plot in plots[1::2]):
+            sys.exit(f"plots: {path} holds no whole curve; run psrr with --at curve=1")
         rejection = min(-20 * np.log10(np.abs(np.interp(frequency, plot.scale.real,
                                                         np.abs(plot["v(outp)"] - plot["v(outn)"]))))
                         for plot in plots[1::2])
@@ -137,13 +142,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/tia/spec", help="spec folder of a run")
     parser.add_argument("--output", default="doc")
+    parser.add_argument("--psrr", help="spec folder of the psrr run with curve=1 (default: run)")
     parser.add_argument("--view", default="extracted core", help="what the run simulated, for the titles")
     options = parser.parse_args()
     run, output = Path(options.run), Path(options.output)
     transimpedance(run, output / "transimpedance.png", options.view)
     step(run, output / "step.png", options.view)
     noise_density(run, output / "noise_density.png", options.view)
-    supply_rejection(run, output / "supply_rejection.png", options.view)
+    supply_rejection(Path(options.psrr or options.run), output / "supply_rejection.png", options.view)
 
 
 if __name__ == "__main__":
