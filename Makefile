@@ -12,6 +12,7 @@ SHELL := /bin/bash
 CONFIG := signoff/tia.toml
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CI_CORNERS := tt,slow_cold,slow_hot,fast_hot
+comma := ,
 CROSSINGS := tt,slow_cold,slow_hot,fast_hot,ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold
 RECORDS_PLAIN := signoff sim bench/outside_ci_records.toml model ac step noise loop ac_cpd loop_both --corner $(CI_CORNERS) -j 4 --out build/records/plain
 RECORDS_CPD := signoff sim bench/outside_ci_records.toml ac_cpd step_cpd noise_cpd --corner $(CI_CORNERS) --at cpd=0.2p,1p -j 4 --out build/records/cpd
@@ -19,7 +20,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc model-crossings dcc-budgets plots proofs latchup layout-png clean
+.PHONY: all setup decks layout test bench signoff check offset200 crossings contributions wells records records-doc model-crossings dcc-crossings dcc-budgets plots proofs latchup layout-png clean
 
 all: decks layout
 
@@ -99,6 +100,12 @@ records: setup decks layout
 	$(RECORDS_CPD) | tee build/records/cpd.log || status=1; \
 	$(PYTHON) -m model.records build/records --output doc || status=1; \
 	exit $$status
+
+# Run the benches of the cancellation loop at the crossings, nominal devices, recorded in doc/crossings.md
+DCC_BENCHES := dcc_range dcc_ac dcc_eye dcc_noise dcc_vos dcc_psrr dcc_settle dcc_pm dcc_off rssi
+dcc-crossings: setup decks layout
+	signoff sim bench/outside_ci.toml $(DCC_BENCHES) --corner $(subst $(CI_CORNERS)$(comma),,$(CROSSINGS)) \
+	  --samples 0 -j $(JOBS) --out build/dcc_crossings | tee build/dcc_crossings.log
 
 # Run the model bench at the crossings, recorded in doc/crossings.md
 model-crossings: setup decks layout
