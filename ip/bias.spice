@@ -1,6 +1,7 @@
 * OFCC bias
 .subckt bias iref vref vbn vbp vbnc vbpc vdd vss
-+ rcp=32.5u rcn=45.5u rvu=37u rvd=67u
++ rcp=32.5u rcn=45.5u rvu=37u rvd=66.6u
+* The rppd length defaults are what layout/bias.py draws, and must stay equal to it.
 * Junction areas are left at 0, so the kit model computes them from w and ng.
 
 * reference diode, cascoded
@@ -28,17 +29,17 @@ xrnc knc vss vss rppd w=0.5u l={rcn} b=0 $ drop that sets the nmos mirror V_DS w
 
 * Y reference from a follower replica
 xvp pv pv vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ copy of the pmos follower at its current density
-xrv1 pv vref vss rppd w=0.5u l={rvu} b=0 $ upper part, shorter to set X near the window centre at slow_hot
-xrv2 vref qv vss rppd w=0.5u l={rvd} b=0 $ lower part
+xrv1 pv vref vss rppd w=0.5u l={rvu} b=0 $ upper part, shorter to set X near the window centre at slow_hot, ten 3.7 um segments
+xrv2 vref qv vss rppd w=0.5u l={rvd} b=0 $ lower part, eighteen segments interleaved with the upper ones
 xvn qv qv vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ copy of the nmos follower at its current density
 
 * decoupling
+* xsp2's output conductance turns supply ripple into a current through the 35 kOhm of xdpc and xrpc, so
+* vbpc needs a larger cap than vbp to keep 10 MHz ripple under -30 dB. It then settles up to 190 ns later at power-up.
 xcbp vbp vdd cap_cmim w=20u l=20u $ 0.6 pF holds vbp to vdd
-xcbpc vbpc vdd cap_cmim w=20u l=20u $ 0.6 pF holds vbpc to vdd
+xcbpc vbpc vdd cap_cmim w=30u l=30u $ 1.35 pF holds vbpc to vdd, where 0.6 pF let -27 dB through
 xcbn vbn vss cap_cmim w=20u l=20u $ 0.6 pF
 xcbnc vbnc vss cap_cmim w=20u l=20u $ 0.6 pF
 xcv vref vss cap_cmim w=30u l=30u $ 1.35 pF, about 5 MHz with the divider
 
-* wire loads
-xwv vref vss cparasitic c=20f $ route to both Y inputs
 .ends bias

@@ -16,6 +16,7 @@ xwxr xr vss cparasitic c=20f $ route from the dummy to the core
 * 0.1 fF/um. The straps add about 6 Ohm to both strings, which is left out.
 xwstrapm outn vss cparasitic c=13f $ outn to fbn, 131 um
 xwstrapr outp vss cparasitic c=12f $ outp to fbp, 119 um
+xwvref vref vss cparasitic c=20f $ bias block to both Y inputs
 xwvbn vbn vss cparasitic c=2f $ bias block above the core's top left corner, 20 um to the bus ports
 xwvbp vbp vss cparasitic c=2f $ 20 um
 xwvbnc vbnc vss cparasitic c=2f $ 20 um
