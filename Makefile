@@ -141,8 +141,10 @@ proofs: setup decks layout
 	proof thd thd --at tmax=0.1n & \
 	proof offset offset --at tstop=1u --at tmax=1n & \
 	proof psrr psrr dcc_psrr --at curve=1 & \
+	proof dcc_settle dcc_settle --at tmax=100n & \
+	proof rssi rssi --at sweep_step=2u & \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for name in direct step function dcc_eye thd offset psrr; do echo "== $$name"; grep -v '^N/A' build/proofs/$$name.log; done; \
+	for name in direct step function dcc_eye thd offset psrr dcc_settle rssi; do echo "== $$name"; grep -v '^N/A' build/proofs/$$name.log; done; \
 	exit $$status
 
 # Check LU.b on the drawn core with the project's own script

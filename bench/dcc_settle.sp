@@ -8,6 +8,11 @@
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
 .param on2k=1 on5k=0 ondcc=1
 
+* largest time step
+* make proofs reruns the bench at the earlier 100 ns.
+.param tmax=500n
+.csparam tmax={tmax}
+
 * front end
 xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
 ibias vdd iref pwl(0 0 1u 50u)
@@ -26,14 +31,14 @@ shell rm -f dcc_settle.raw
 set appendwrite
 
 * 2 kOhm, every node and vi from 0 V as the ramp means
-tran 100n 900u uic
+tran 100n 900u 0 $&tmax uic
 write dcc_settle.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k) v(dcc_en)
 
 * 5 kOhm on the same sample
 alterparam on2k=0
 alterparam on5k=1
 reset
-tran 100n 900u uic
+tran 100n 900u 0 $&tmax uic
 write dcc_settle.raw v(drive) v(outp) v(outn) v(vdd) v(sel2k) v(sel5k) v(dcc_en)
 .endc
 .end

@@ -11,7 +11,7 @@
 * run length and largest time step
 * The pattern starts 400 ns after the supply ramp begins and the run ends 13 ns after its last bit.
 * make proofs reruns the bench at the earlier 50 ps.
-.param lead=400n tmax=200p
+.param lead=400n tmax=100p
 .csparam lead={lead}
 .csparam tmax={tmax}
 
