@@ -30,26 +30,23 @@ shell rm -f dcc_psrr.raw
 set appendwrite
 
 * 2 kOhm
-op
-write dcc_psrr.raw v(vdd) v(sel2k) v(sel5k) v(dcc_en)
+* The pins are judged by how they follow the ripple on vdd, so no operating point is written.
 if curve > 0
   ac dec 40 100k 1G
 else
   ac lin 3 9.9meg 10.1meg
 end
-write dcc_psrr.raw v(outp) v(outn)
+write dcc_psrr.raw v(outp) v(outn) v(vdd) v(sel2k) v(sel5k) v(dcc_en)
 
 * 5 kOhm on the same sample
 alterparam on2k=0
 alterparam on5k=1
 reset
-op
-write dcc_psrr.raw v(vdd) v(sel2k) v(sel5k) v(dcc_en)
 if curve > 0
   ac dec 40 100k 1G
 else
   ac lin 3 9.9meg 10.1meg
 end
-write dcc_psrr.raw v(outp) v(outn)
+write dcc_psrr.raw v(outp) v(outn) v(vdd) v(sel2k) v(sel5k) v(dcc_en)
 .endc
 .end

@@ -106,11 +106,11 @@ def worst_sample(run, corner, frequency=10e6):
     worst, chosen = None, None
     for path in paths:
         plots = raw.read(path)
-        if any(plot.scale.size < 100 for plot in plots[1::2]):
+        if any(plot.scale.size < 100 for plot in plots):
             sys.exit(f"plots: {path} holds no whole curve; run psrr with --at curve=1")
         rejection = min(-20 * np.log10(np.abs(np.interp(frequency, plot.scale.real,
                                                         np.abs(plot["v(outp)"] - plot["v(outn)"]))))
-                        for plot in plots[1::2])
+                        for plot in plots)
         if worst is None or rejection < worst:
             worst, chosen = rejection, plots
     print(f"plots: psrr at {corner}, worst of {len(paths)} runs, {worst:.1f} dB at 10 MHz")
@@ -127,8 +127,9 @@ def supply_rejection(run, output, view):
     figure, axis = plt.subplots(figsize=(5.6, 3.6))
     for index, corner in enumerate(CORNERS):
         plots = worst_sample(run, corner)
-        for operating, analysis in zip(plots[0::2], plots[1::2]):
-            setting = "2k" if np.real(operating["v(sel2k)"][0]) > 1 else "5k"
+        for analysis in plots:
+            # sel2k follows the ripple on vdd when it is tied high
+            setting = "2k" if np.abs(analysis["v(sel2k)"][0]) > 0.5 else "5k"
             axis.semilogx(analysis.scale, -20 * np.log10(np.abs(analysis["v(outp)"] - analysis["v(outn)"])),
                           label=f"{corner}, {setting}Ohm", color=f"C{index}",
                           linestyle="-" if setting == "2k" else "--")

@@ -40,8 +40,8 @@ BENCHES = {
               "vectors": {"op": OP, "noise": ("frequency", "inoise_spectrum")}},
     "step": {"group": ("tran",), "settings": "2k,5k",
              "vectors": {"tran": TRAN + ("v(drive)", "v(outp)", "v(outn)")}},
-    "psrr": {"group": ("op", "ac"), "settings": "2k,5k",
-             "vectors": {"op": OP, "ac": ("frequency", "v(outp)", "v(outn)")}},
+    "psrr": {"group": ("ac",), "settings": "2k,5k",
+             "vectors": {"ac": ("frequency", "v(outp)", "v(outn)") + OP}},
     "offset": {"group": ("tran",), "settings": "5k",
                "vectors": {"tran": TRAN + ("v(outp)", "v(outn)")}},
     "power": {"group": ("tran",), "settings": "5k",
@@ -67,8 +67,8 @@ BENCHES = {
                   "vectors": {"op": DCC_OP, "noise": ("frequency", "inoise_spectrum")}},
     "dcc_vos": {"group": ("op",), "settings": "5k", "currents": "0,100e-6", "enable": True,
                 "vectors": {"op": DCC_OP + ("v(outp)", "v(outn)", VI)}},
-    "dcc_psrr": {"group": ("op", "ac"), "settings": "2k,5k", "enable": True,
-                 "vectors": {"op": DCC_OP, "ac": ("frequency", "v(outp)", "v(outn)")}},
+    "dcc_psrr": {"group": ("ac",), "settings": "2k,5k", "enable": True,
+                 "vectors": {"ac": ("frequency", "v(outp)", "v(outn)") + DCC_OP}},
     "dcc_settle": {"group": ("tran",), "settings": "2k,5k", "enable": True,
                    "vectors": {"tran": DCC_TRAN + ("v(drive)", "v(outp)", "v(outn)")}},
     "dcc_pm": {"group": ("op", "ac", "ac"), "settings": "2k,5k", "currents": "20e-6,250e-6",
@@ -129,11 +129,16 @@ def check_duplicates(plots):
 
 
 def pin_level(plot, name, sample):
-    """Return True for a pin above PIN_HIGH of vdd and False below PIN_LOW."""
-    supply = float(np.real(plot["v(vdd)"][sample]))
+    """Return True for a pin above PIN_HIGH of vdd and False below PIN_LOW.
+
+    In an ac plot driven from vdd alone, a pin tied to vdd follows the ripple and one tied to vss
+    does not, so the magnitudes are compared.
+    """
+    level = np.abs if plot.kind == "ac" else np.real
+    supply = float(level(plot["v(vdd)"][sample]))
     if supply <= 0:
         raise MeasureError(f"{plot.describe()}: v(vdd) is {supply:g} V")
-    share = float(np.real(plot[name][sample])) / supply
+    share = float(level(plot[name][sample])) / supply
     if share > PIN_HIGH:
         return True
     if share < PIN_LOW:
@@ -152,7 +157,8 @@ def check_settings(groups, settings, enable=False):
     """Check the select pins, and dcc_en when asked, of every run.
 
     An analysis plot is judged by the op plot before it and a tran plot at its last
-    sample. An op plot that no analysis follows is judged by itself.
+    sample. An op plot that no analysis follows is judged by itself, and so is an ac plot
+    with no op plot before it, by its pins' response to the ripple on vdd.
     """
     for intended, group in zip(settings, groups):
         last_op = None
@@ -165,6 +171,8 @@ def check_settings(groups, settings, enable=False):
                 source, sample = plot, 0
             elif plot.kind == "tran":
                 source, sample = plot, -1
+            elif plot.kind == "ac" and last_op is None:
+                source, sample = plot, 0
             else:
                 source, sample = last_op, 0
             actual = setting_of(source, sample)
@@ -267,7 +275,7 @@ def measure_step(groups, settings, options):
 
 def measure_psrr(groups, settings, options):
     values = {}
-    for setting, (_, plot) in zip(settings, groups):
+    for setting, (plot,) in zip(settings, groups):
         response = figures.value_at(plot.scale, plot["v(outp)"] - plot["v(outn)"], options.freq)
         if response == 0:
             raise MeasureError(f"{plot.describe()}: no differential ripple at all; "

@@ -38,6 +38,9 @@ DC_STOP = 3.0
 IPK = 100e-6
 ENABLE = [(".control", "vdcc dcc_en 0 dc 3.3\n.control"),
           ("v(sel2k) v(sel5k)", "v(sel2k) v(sel5k) v(dcc_en)")]
+# dcc_en tied to vdd, so it follows the ripple in the psrr stand-in's ac plots
+RIPPLE_ENABLE = [(".control", "edcc dcc_en 0 vdd 0 1\n.control"),
+                 ("v(sel2k) v(sel5k)", "v(sel2k) v(sel5k) v(dcc_en)")]
 
 
 @pytest.fixture(scope="module")
@@ -388,7 +391,7 @@ def test_noise_with_loop_enabled(deck):
 
 
 def test_rejection_with_loop_enabled(deck):
-    result = measure("dcc_psrr", deck("psrr.sp", ENABLE), "--stop", 1e9)
+    result = measure("dcc_psrr", deck("psrr.sp", RIPPLE_ENABLE), "--stop", 1e9)
     assert result.returncode == 0, result.stderr
     assert result.figures["rejection_2k_db"] == pytest.approx(40.0, abs=0.01)
     assert result.figures["rejection_db"] == pytest.approx(-20 * np.log10(0.02), abs=0.01)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from helpers import assert_fails, measure
+from helpers import assert_fails, measure, simulate
 
 
 def test_rejection(runs):
@@ -12,6 +12,11 @@ def test_rejection(runs):
     assert result.figures["rejection_2k_db"] == pytest.approx(40.0, abs=0.01)
     assert result.figures["rejection_5k_db"] == pytest.approx(-20 * np.log10(0.02), abs=0.01)
     assert result.figures["rejection_db"] == result.figures["rejection_5k_db"]
+
+
+def test_rejection_with_select_tied_to_ground_fails(runs):
+    raw = simulate("psrr.sp", runs("psrr.sp").parent / "grounded", [("{on2k}", "0")])
+    assert_fails(measure("psrr", raw, "--stop", 1e9), "should run the 2k setting")
 
 
 def test_rejection_with_swapped_settings_fails(runs):
