@@ -24,10 +24,11 @@ vdrive drive 0 0
 * copies of the sink pair and the dcc block, each pin held at the voltage of the same pin in xdut
 * The copies sit at the operating point of the closed loop without loading it. An AC source in series
 * with a pin reads that pin's admittance with every other pin at AC ground. The sink pair's x and xr
-* share no node but vss and vi, so one copy serves both, while each W gets a dcc copy of its own.
+* share no node but vss, vi and cd, so one copy serves both, while each W gets a dcc copy of its own.
 eoutp outpcopy 0 outp 0 1
 eoutn outncopy 0 outn 0 1
 evi vicopy 0 xdut.vi 0 1
+ecd cdcopy 0 xdut.cd 0 1
 erssi rssicopy 0 rssi 0 1
 eenable enablecopy 0 dcc_en 0 1
 esel2k sel2kcopy 0 sel2k 0 1
@@ -39,15 +40,15 @@ exr xrcopy0 0 xdut.xr 0 1
 * sink pair, in and xr driven
 vx xcopy xcopy0 dc 0 ac 1
 vxr xrcopy xrcopy0 dc 0 ac 1
-xsinkcopy xcopy xrcopy vicopy 0 sink
+xsinkcopy xcopy xrcopy vicopy cdcopy 0 sink
 
 * dcc block, outp driven
 voutp outpdriven outpcopy dc 0 ac 1
-xdccp outpdriven outncopy vicopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vdd 0 dcc
+xdccp outpdriven outncopy vicopy cdcopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vdd 0 dcc
 
 * dcc block, outn driven
 voutn outndriven outncopy dc 0 ac 1
-xdccn outpcopy outndriven vicopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vdd 0 dcc
+xdccn outpcopy outndriven vicopy cdcopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vdd 0 dcc
 
 .control
 set num_threads=1

@@ -7,7 +7,8 @@
 .param on2k=0 on5k=1 ondcc=1 vcm=1.3
 
 * dcc block and the bias block that feeds vbn
-xdcc outp outn vi rssi dcc_en sel2k sel5k vbn vdd 0 dcc
+* cd is left to the mirror's diode, so the signal-strength mirror carries no current.
+xdcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd 0 dcc
 xbias iref vref vbn vbp vbnc vbpc vdd 0 bias
 ibias vdd iref 50u
 

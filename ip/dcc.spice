@@ -1,6 +1,8 @@
 * Average photocurrent cancellation
 .subckt dcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd vss
 * Junction areas are left at 0, so the kit model computes them from w and ng.
+* Each ng is the finger count that layout/dcc.py draws for the common-centroid units. The long devices' 1 um
+* fingers idle about 11 % below one 2 um finger, which lowers gm and f_hp by about 6 %.
 
 * input isolation
 xrisop outp inp vss rppd w=0.5u l=92u $ 48 kOhm, keeps the input devices' gate capacitance off W above a few MHz
@@ -10,29 +12,29 @@ xrison outn inn vss rppd w=0.5u l=92u $ matches the other input
 * Each side is a follower and a long device that share a source. The follower carries the whole bias current
 * and the long device idles at about a 140th of it, so the output stays linear to about 0.4 V of input and
 * can still deliver the full bias current.
-xfn vdd inn sn vss sg13_hv_nmos w=28u l=2u ng=1 $ follower of outn, W/L 140 times that of xgp
-xgp dp inp sn vss sg13_hv_nmos w=2u l=20u ng=1 $ about 14 nA idle, 40 um2 for about 1 mV of offset
-xbn sn vbn vss vss sg13_hv_nmos w=2u l=5u ng=1 $ 2 uA, the largest output, at most 200 mV/us into C_I; 1 uA left the step down at 52 mV/us at slow_hot
-xbnk sn vbn kn vss sg13_hv_nmos w=6u l=5u ng=1 $ 6 uA more at 2 kOhm, so gm follows 1/R_F and f_hp stays put
+xfn vdd inn sn vss sg13_hv_nmos w=28u l=2u ng=4 $ follower of outn, W/L 140 times that of xgp
+xgp dp inp sn vss sg13_hv_nmos w=2u l=20u ng=2 $ about 16 nA idle, 40 um2 for about 1 mV of offset
+xbn sn vbn vss vss sg13_hv_nmos w=2u l=5u ng=2 $ 2 uA, the largest output, at most 200 mV/us into C_I; 1 uA left the step down at 52 mV/us at slow_hot
+xbnk sn vbn kn vss sg13_hv_nmos w=6u l=5u ng=2 $ 6 uA more at 2 kOhm, so gm follows 1/R_F and f_hp stays put
 xkn kn sel2k vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ switch of the added bias, small drop
 
 * transconductor, side driven up by outn
-xfp vdd inp sp vss sg13_hv_nmos w=28u l=2u ng=1 $ follower of outp, matches xfn
-xgn dn inn sp vss sg13_hv_nmos w=2u l=20u ng=1 $ matches xgp
-xbp sp vbn vss vss sg13_hv_nmos w=2u l=5u ng=1 $ matches xbn
-xbpk sp vbn kp vss sg13_hv_nmos w=6u l=5u ng=1 $ matches xbnk
+xfp vdd inp sp vss sg13_hv_nmos w=28u l=2u ng=4 $ follower of outp, matches xfn
+xgn dn inn sp vss sg13_hv_nmos w=2u l=20u ng=2 $ matches xgp
+xbp sp vbn vss vss sg13_hv_nmos w=2u l=5u ng=2 $ matches xbn
+xbpk sp vbn kp vss sg13_hv_nmos w=6u l=5u ng=2 $ matches xbnk
 xkp kp sel2k vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ matches xkn
 
-* output mirrors, long for matching at 14 nA
-xmp dp dp vdd vdd sg13_hv_pmos w=4u l=10u ng=1 $ diode of the up current
-xmpo vi dp vdd vdd sg13_hv_pmos w=4u l=10u ng=1 $ sources into vi
-xmn dn dn vdd vdd sg13_hv_pmos w=4u l=10u ng=1 $ diode of the down current
-xmno dr dn vdd vdd sg13_hv_pmos w=4u l=10u ng=1 $ turns the down current
-xmr dr dr vss vss sg13_hv_nmos w=4u l=10u ng=1 $ diode of the turned current
-xmro vi dr vss vss sg13_hv_nmos w=4u l=10u ng=1 $ sinks from vi
+* output mirrors, long for matching at 16 nA
+xmp dp dp vdd vdd sg13_hv_pmos w=4u l=10u ng=2 $ diode of the up current
+xmpo vi dp vdd vdd sg13_hv_pmos w=4u l=10u ng=2 $ sources into vi
+xmn dn dn vdd vdd sg13_hv_pmos w=4u l=10u ng=2 $ diode of the down current
+xmno dr dn vdd vdd sg13_hv_pmos w=4u l=10u ng=2 $ turns the down current
+xmr dr dr vss vss sg13_hv_nmos w=4u l=10u ng=2 $ diode of the turned current
+xmro vi dr vss vss sg13_hv_nmos w=4u l=10u ng=2 $ sinks from vi
 
 * integrating capacitor, two plates because one MIM device is limited to 5625 um2
-xci1 vi vss cap_cmim w=57.735u l=57.735u $ 5.0 pF, with the other 10 pF, f_hp near 8 kHz at 5 kOhm and 20 uA
+xci1 vi vss cap_cmim w=57.735u l=57.735u $ 5.0 pF, with the other 10 pF, f_hp near 7 kHz at 5 kOhm and 20 uA
 xci2 vi vss cap_cmim w=57.735u l=57.735u $ the other 5.0 pF
 
 * clamp, on unless dcc_en and a select are high
