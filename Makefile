@@ -44,11 +44,12 @@ bench/op.sp: bench/op_deck.py $(wildcard ip/*.spice)
 bench/tia_top_open.spice: bench/open_top.py ip/tia_top.spice
 	cd bench && python3 open_top.py
 
-# Draw the core
-layout: build/layout/tia_core.gds
+# Draw the core, the sink pair, the cancellation loop and the bias block
+CELLS := tia_core sink dcc bias
+layout: $(CELLS:%=build/layout/%.gds)
 
-build/layout/tia_core.gds: layout/tia_core.py
-	klayout -zz -r layout/tia_core.py
+build/layout/%.gds: layout/%.py layout/primitives.py
+	klayout -zz -r $<
 
 # Run the measurement tests
 test: setup
@@ -147,15 +148,18 @@ proofs: setup decks layout
 	for name in direct step function dcc_eye thd offset psrr dcc_settle rssi; do echo "== $$name"; grep -v '^N/A' build/proofs/$$name.log; done; \
 	exit $$status
 
-# Check LU.b on the drawn core with the project's own script
-latchup: setup build/layout/tia_core.gds
-	$(PYTHON) layout/latchup.py build/layout/tia_core.gds
+# Check LU.b on every drawn cell with the project's own script
+latchup: setup layout
+	@status=0; for cell in $(CELLS); do $(PYTHON) layout/latchup.py build/layout/$$cell.gds || status=1; done; exit $$status
 
-# Draw the core's layout picture
-layout-png: doc/layout.png
+# Draw the layout pictures of the drawn cells
+layout-png: doc/layout.png $(filter-out doc/layout_tia_core.png,$(CELLS:%=doc/layout_%.png))
 
 doc/layout.png: doc/layout_plot.py build/layout/tia_core.gds | setup
 	$(PYTHON) doc/layout_plot.py build/layout/tia_core.gds --output $@
+
+doc/layout_%.png: doc/layout_plot.py build/layout/%.gds | setup
+	$(PYTHON) doc/layout_plot.py build/layout/$*.gds --output $@
 
 clean:
 	rm -rf build
