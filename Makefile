@@ -112,9 +112,10 @@ dcc-crossings: setup decks layout
 model-crossings: setup decks layout
 	signoff sim bench/outside_ci.toml model --corner ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_hot,ff_wcs_cold -j 4 --out build/model_crossings | tee build/model_crossings.log
 
-# Run the budgets of the cancellation loop at the CI corners, recorded in doc/dcc_budgets.md
+# Run the budgets of the cancellation loop at the CI corners on the schematics, since they probe devices by name,
+# recorded in doc/dcc_budgets.md
 dcc-budgets: setup decks layout
-	signoff sim bench/outside_ci_dcc.toml dcc_slew dcc_headroom dcc_cap dcc_cmr dcc_contributions --corner $(CI_CORNERS) -j 3 --out build/dcc_budgets | tee build/dcc_budgets.log
+	signoff sim bench/outside_ci_dcc.toml dcc_slew dcc_headroom dcc_cap dcc_cmr dcc_contributions --corner $(CI_CORNERS) --schematic -j 3 --out build/dcc_budgets | tee build/dcc_budgets.log
 	signoff sim signoff/tia.toml dcc_ac dcc_vos --corner $(CI_CORNERS) -j 3 --out build/dcc_budgets_ci | tee -a build/dcc_budgets.log
 
 # Write doc/model_records.md again from the run folders of the last make records
