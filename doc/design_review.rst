@@ -462,7 +462,7 @@ and the common-mode range that the OTA needs (W from 1.3 to 2.0 V, over which it
 Repairs before the second version
 ---------------------------------
 
-The issue that opened the second version asked first for three repairs to the first one. Their figures
+The second version began with three repairs to the first one. Their figures
 come from the runs that each row names, on the extracted core.
 
 .. list-table::
