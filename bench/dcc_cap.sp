@@ -34,6 +34,7 @@ eenable enablecopy 0 dcc_en 0 1
 esel2k sel2kcopy 0 sel2k 0 1
 esel5k sel5kcopy 0 sel5k 0 1
 evbn vbncopy 0 xdut.vbn 0 1
+evref vrefcopy 0 xdut.vref 0 1
 ex xcopy0 0 in 0 1
 exr xrcopy0 0 xdut.xr 0 1
 
@@ -44,11 +45,11 @@ xsinkcopy xcopy xrcopy vicopy cdcopy 0 sink
 
 * dcc block, outp driven
 voutp outpdriven outpcopy dc 0 ac 1
-xdccp outpdriven outncopy vicopy cdcopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vdd 0 dcc
+xdccp outpdriven outncopy vicopy cdcopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vdd 0 vrefcopy dcc
 
 * dcc block, outn driven
 voutn outndriven outncopy dc 0 ac 1
-xdccn outpcopy outndriven vicopy cdcopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vdd 0 dcc
+xdccn outpcopy outndriven vicopy cdcopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vdd 0 vrefcopy dcc
 
 .control
 set num_threads=1

@@ -7,8 +7,9 @@
 .param on2k=0 on5k=1 ondcc=1 vcm=1.3
 
 * dcc block and the bias block that feeds vbn
-* cd is left to the mirror's diode, so the signal-strength mirror carries no current.
-xdcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd 0 dcc
+* cd is held at 1.5 V, near X, so the cascode and the signal-strength mirror carry no current.
+xdcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd 0 vref dcc
+vcd cd 0 1.5
 xbias iref vref vbn vbp vbnc vbpc vdd 0 bias
 ibias vdd iref 50u
 

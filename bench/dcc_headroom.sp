@@ -32,8 +32,10 @@ eenablecopy enablecopy 0 dcc_en 0 1
 esel2kcopy sel2kcopy 0 sel2k 0 1
 esel5kcopy sel5kcopy 0 sel5k 0 1
 evbncopy vbncopy 0 xdut.vbn 0 1
+ecdcopy cdcopy 0 xdut.cd 0 1
+evrefcopy vrefcopy 0 xdut.vref 0 1
 vddcopy vddcopy 0 {vdd}
-xdcccopy outpcopy outncopy vicopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vddcopy 0 dcc
+xdcccopy outpcopy outncopy vicopy cdcopy rssicopy enablecopy sel2kcopy sel5kcopy vbncopy vddcopy 0 vrefcopy dcc
 
 .control
 set num_threads=1
@@ -77,23 +79,25 @@ foreach code 5k 2k
       let rs_{$current}_{$code}_mv = v(xdut.xsink.sink1) * 1e3
       print sink_{$current}_{$code}_mv x_{$current}_{$code}_v rs_{$current}_{$code}_mv
 
-      * copy unit and mirror
+      * copy unit, its cascode and the mirror
       let least = 1e6
-      foreach device xcopy.nsg13_hv_nmos xdiode.nsg13_hv_pmos xoutput.nsg13_hv_pmos
-        let margin = (@n.xdut.xdcc.{$device}[vds] - @n.xdut.xdcc.{$device}[vdss]) * 1e3
-        let drain = @n.xdut.xdcc.{$device}[ids] * 1e6
+      foreach device xsink.xcopy.nsg13_hv_nmos xdcc.xcascode.nsg13_hv_nmos xdcc.xshift.nsg13_hv_pmos xdcc.xdiode.nsg13_hv_pmos xdcc.xoutput.nsg13_hv_pmos
+        let margin = (@n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]) * 1e3
+        let drain = @n.xdut.{$device}[ids] * 1e6
         if abs(drain) < 1e-3
           if margin > 0
             let margin = 0
           end
         end
-        echo "xdcc.$device $&margin $&drain" >> devices.txt
+        echo "$device $&margin $&drain" >> devices.txt
         if margin < least
           let least = margin
         end
       end
       let copy_{$current}_{$code}_mv = least
       let copyleast = least
+      let cd_{$current}_{$code}_mv = (v(xdut.cd) - v(in)) * 1e3
+      print copy_{$current}_{$code}_mv cd_{$current}_{$code}_mv
 
       * OTA, with the added tail devices at 2 kOhm
       set ota = ( xfn.nsg13_hv_nmos xgp.nsg13_hv_nmos xbn.nsg13_hv_nmos xfp.nsg13_hv_nmos xgn.nsg13_hv_nmos xbp.nsg13_hv_nmos )
@@ -120,7 +124,7 @@ foreach code 5k 2k
         let least = copyleast
       end
       let dcc_{$current}_{$code}_mv = least
-      print copy_{$current}_{$code}_mv ota_{$current}_{$code}_mv dcc_{$current}_{$code}_mv
+      print ota_{$current}_{$code}_mv dcc_{$current}_{$code}_mv
     end
   end
 end

@@ -1,5 +1,5 @@
 * Average photocurrent cancellation
-.subckt dcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd vss
+.subckt dcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd vss vref
 * Junction areas are left at 0, so the kit model computes them from w and ng.
 * Each ng is the finger count that layout/dcc.py draws for the common-centroid units. The long devices' 1 um
 * fingers idle about 11 % below one 2 um finger, which lowers gm and f_hp by about 6 %.
@@ -48,11 +48,15 @@ xclp3 clp sel5k vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ least size
 xclamp vi clamp vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ holds vi within a few mV of vss against the largest output, 8 uA at 2 kOhm
 
 * signal-strength mirror
-* The copy unit sits in the sink row. The diode's V_SG sets how far the copy's drain cd sits above X,
-* and the copy's current follows that drain voltage. W/L 2.4 balances the error at 60 uA, fast_hot,
-* against the copy's margin at 250 uA, slow_hot.
-xdiode cd cd ds vdd sg13_hv_pmos w=24u l=10u ng=4 $ W/L 2.4, 10 um long for output resistance and matching
+* The cascode holds the copy's drain cd near X, so the copy unit sees the drain voltage of the sink units.
+* Its gate sits a pmos V_SG above vref, as X sits a pmos V_SG above vref less an nmos V_GS in the core.
+xshift vss vref vcasc vcasc sg13_hv_pmos w=8u l=1u ng=1 $ level shift in a well of its own, as the core's input follower
+xrshift1 vdd shift1 vss rppd w=0.5u l=92u b=0 $ 144 kOhm in three units, 3 to 6 uA of shift current over the corners
+xrshift2 shift1 shift2 vss rppd w=0.5u l=92u b=0 $ as xrshift1
+xrshift3 shift2 vcasc vss rppd w=0.5u l=92u b=0 $ as xrshift1
+xcascode dg vcasc cd vss sg13_hv_nmos w=4u l=1u ng=1 $ holds cd within 0.3 V under X at 250 uA, 3.0 V, with 140 mV of margin left
+xdiode dg dg ds vdd sg13_hv_pmos w=96u l=10u ng=8 $ W/L 9.6, so its V_SG leaves the cascode room at 3.0 V; 10 um long for output resistance and matching
 xrdiode vdd ds vss rppd w=1u l=20u b=0 $ the sink's 5.2 kOhm unit, 0.13 V at 25 uA
-xoutput rssi cd os vdd sg13_hv_pmos w=24u l=10u ng=4 $ sources I_sink / 10 out of rssi, matches xdiode
+xoutput rssi dg os vdd sg13_hv_pmos w=96u l=10u ng=8 $ sources I_sink / 10 out of rssi, matches xdiode
 xroutput vdd os vss rppd w=1u l=20u b=0 $ matches xrdiode
 .ends dcc

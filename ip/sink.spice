@@ -6,7 +6,7 @@
 * R_S is held by the capacitance at x, not by the headroom. The drain of an on unit sees its
 * source node through its drain-to-source gain, which grows as V_DS falls toward V_DS,sat.
 * At 1.5 times this resistor x sits 2.0 fF above xr at 250 uA, slow_hot, with 0.58 V of margin left.
-xsink1 x vi sink1 vss sg13_hv_nmos w=2u l=2.5u ng=2 $ 2.5 um long, so the copy unit, whose drain sits up to 1.1 V above x, moves rssi by at most 1.5 % (1.8 % at 2 um); two 1 um fingers share one drain
+xsink1 x vi sink1 vss sg13_hv_nmos w=2u l=2.5u ng=2 $ 2.5 um long, so the copy unit's current moves little with the 0.3 V by which cd may stray from x; two 1 um fingers share one drain
 xrsink1 sink1 vss vss rppd w=1u l=20u b=0 $ 5.2 kOhm, so R_S is 0.52 kOhm in all; 1 um wide for matching at 250 uA
 xsink2 x vi sink2 vss sg13_hv_nmos w=2u l=2.5u ng=2 $ as xsink1
 xrsink2 sink2 vss vss rppd w=1u l=20u b=0 $ as xrsink1
@@ -28,7 +28,8 @@ xsink10 x vi sink10 vss sg13_hv_nmos w=2u l=2.5u ng=2 $ as xsink1
 xrsink10 sink10 vss vss rppd w=1u l=20u b=0 $ as xrsink1
 
 * copy unit, a sink unit whose drain carries I_sink / 10 to the signal-strength mirror in dcc
-xcopy cd vi copy vss sg13_hv_nmos w=2u l=2.5u ng=2 $ sized as xsink1, in the same row
+* The cascode there holds cd near x, so the copy works at the drain voltage of the sink units.
+xcopy cd vi copy vss sg13_hv_nmos w=2u l=2.5u ng=2 $ sized as xsink1, at the centre of the same row
 xrcopy copy vss vss rppd w=1u l=20u b=0 $ as xrsink1, in the same array
 
 * dummy units at xr

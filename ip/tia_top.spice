@@ -29,7 +29,7 @@ xwvbpc vbpc vss cparasitic c=2f $ 20 um
 
 * average photocurrent cancellation
 xsink in xr vi cd vss sink
-xdcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd vss dcc
+xdcc outp outn vi cd rssi dcc_en sel2k sel5k vbn vdd vss vref dcc
 xwsinkin in vss cparasitic c=6f $ sink row up to the core's in track, 58 um
 xwsinkxr xr vss cparasitic c=6f $ dummy units up to the xr track, the mirror image of in
 xwdccn outn vss cparasitic c=11f $ outn out of the core's left end and down to the dcc input, 111 um
@@ -37,6 +37,7 @@ xwdccp outp vss cparasitic c=11f $ outp down the right end, the mirror image of 
 xwvi vi vss cparasitic c=7f $ sink gates down over dcc to its vi bus, 69 um
 xwcd cd vss cparasitic c=10f $ copy drain down over dcc to the end of its cd bus, 103 um
 xwdccbias vbn vss cparasitic c=20f $ bias bus down the core's left side to dcc, 200 um
+xwdccvref vref vss cparasitic c=25f $ vref from the bias block down the core's left side to dcc, 247 um
 
 * well junctions at the ports
 * Neither the PSP model nor the extraction holds the junction of a pmos well tied to a signal, so it is

@@ -144,7 +144,7 @@ for x in (-33.0, 33.0):
 
 # Run the supplies, the bias and the controls along the bottom on Metal4
 buses = {"vss": Track("vss", -51.0, 1.0, "Metal4"), "vdd": Track("vdd", -52.4, 1.0, "Metal4")}
-for i, net in enumerate(["vbn", "sel2k", "sel5k", "dcc_en", "vi", "cd"]):
+for i, net in enumerate(["vbn", "sel2k", "sel5k", "dcc_en", "vi", "cd", "vref"]):
     buses[net] = Track(net, -53.4 - 0.6 * i, 0.3, "Metal4")
 for plate in plates:
     rect("Metal5", plate.left - 0.6, -51.5, plate.right + 0.6, -49.835)
@@ -164,50 +164,78 @@ riser(27.6, above_pmos["vi"], above_clamp["vi"], buses["vi"])
 riser(-8.0, clamp_gates["sel5k"], buses["sel5k"])
 riser(-7.4, clamp_gates["dcc_en"], buses["dcc_en"])
 
-# Draw the signal-strength mirror below the buses, diode and output interleaved in two rows
+# Draw the signal-strength mirror under the buses, diode and output interleaved in two rows
+# Its tracks run over the units, because 12 um fingers leave the band no room for channels beside the rows.
 print("dcc: drawing the signal-strength mirror")
-MIRROR = -62.0
-mirror_above = channel(-60.0, ["vdd", "rssi", "cd", "os", "ds"])
-mirror_gates = channel(-68.0, ["cd"])
-mirror_below = channel(-78.4, ["vdd", "rssi", "cd", "os", "ds"])
+UNIT, GAP = activ_width(2, 10), 1.0
+unit_xs = [-93.61 + i * (UNIT + GAP) for i in range(4)]
+MIRROR = (unit_xs[0] + unit_xs[-1] + UNIT) / 2
+mirror_gates = {"dg": Track("dg", -67.4)}
+mirror_upper_ch = {net: Track(net, y) for net, y in (("dg", -65.2), ("rssi", -64.0), ("os", -62.7), ("ds", -60.7))}
+mirror_lower_ch = {net: Track(net, y) for net, y in (("dg", -69.6), ("rssi", -70.8), ("os", -72.1), ("ds", -74.1))}
 
 
-def mirror_row(y, first, second):
-    width = activ_width(1, 10)
-    nets = {"diode": ("cd", "cd", "ds"), "output": ("rssi", "cd", "os")}
-    xs = [MIRROR - 1.5 - 2 * width - 1.5, MIRROR - 1.5 - width, MIRROR + 1.5, MIRROR + 1.5 + width + 1.5]
-    return [Mos("pmosHV", x, y, 6, 10, 1, *nets[name], mirror=x < MIRROR)
-            for x, name in zip(xs, [first, second, second, first])]
+def mirror_row(y, order):
+    nets = {"diode": ("dg", "dg", "ds"), "output": ("rssi", "dg", "os")}
+    return [Mos("pmosHV", x, y, 24, 10, 2, *nets[name], mirror=x < MIRROR) for x, name in zip(unit_xs, order)]
 
 
-mirror_upper = mirror_row(-66.8, "diode", "output")
-mirror_lower = mirror_row(-75.2, "output", "diode")
+mirror_upper = mirror_row(-66.6, ["diode", "output", "output", "diode"])
+mirror_lower = mirror_row(-80.2, ["output", "diode", "diode", "output"])
 for unit in mirror_upper:
-    unit.wire(mirror_above, mirror_gates, up=True)
+    unit.wire(mirror_upper_ch, mirror_gates, up=True)
 for unit in mirror_lower:
-    unit.wire(mirror_below, mirror_gates, up=False)
-mirror_taps = [tap("ntap1", MIRROR + dx, -66.8, 1, 6, "vdd", mirror_above) for dx in (-26.36, -0.5, 25.36)]
-mirror_taps += [tap("ntap1", MIRROR + dx, -75.2, 1, 6, "vdd", mirror_below) for dx in (-26.36, -0.5, 25.36)]
-well("vdd", *boxes(mirror_upper + mirror_lower), *mirror_taps)
-for dx, net in ((-28.2, "ds"), (-28.8, "os"), (28.2, "cd"), (28.8, "rssi")):
-    riser(MIRROR + dx, mirror_above[net], mirror_below[net])
-riser(MIRROR - 29.4, mirror_above["vdd"], mirror_below["vdd"], buses["vdd"])
-riser(MIRROR + 27.6, mirror_gates["cd"], mirror_above["cd"], buses["cd"])
+    unit.wire(mirror_lower_ch, mirror_gates, up=False)
 
-# Degenerate the mirror with its two resistors below it
-degeneration = {"ds": Res(MIRROR - 21.0, -81.0, 1, 20, lying=True), "os": Res(MIRROR + 1.0, -81.0, 1, 20, lying=True)}
-for net, resistor in degeneration.items():
-    near, far = sorted(resistor.heads, key=lambda head: abs(head.center().x - MIRROR))
-    resistor.strap(resistor.heads.index(near), mirror_below[net])
-    resistor.strap(resistor.heads.index(far), mirror_below["vdd"])
+# Tie the well by a strip above and below, which keeps every finger within the LU.a reach
+strip = round(unit_xs[-1] + UNIT - unit_xs[0], 3)
+tie_tracks = [Track("vdd", y + 0.3) for y in (-82.0, -53.8)]
+ties = [tap("ntap1", unit_xs[0], y, strip, 1, "vdd", {"vdd": track}) for y, track in zip((-82.0, -53.8), tie_tracks)]
+well("vdd", *boxes(mirror_upper + mirror_lower), *ties)
 
-# Take rssi to the bottom edge
+# Join the rows and take rssi to the bottom edge
 BOTTOM = -83.0
-rect("Metal3", MIRROR + 28.65, BOTTOM, MIRROR + 28.95, -77.8)
-pins["rssi"] = (MIRROR + 28.8, BOTTOM + 0.15)
+riser(MIRROR, *tie_tracks, buses["vdd"])
+riser(MIRROR - 6.0, mirror_upper_ch["dg"], mirror_gates["dg"], mirror_lower_ch["dg"])
+riser(MIRROR - 12.0, mirror_upper_ch["ds"], mirror_lower_ch["ds"])
+riser(MIRROR + 6.0, mirror_upper_ch["os"], mirror_lower_ch["os"])
+pins["rssi"] = (-33.2, BOTTOM + 0.15)
+riser(-33.2, Spot(BOTTOM + 0.15, "Metal3"), mirror_lower_ch["rssi"], mirror_upper_ch["rssi"])
+
+# Put the cascode beside the mirror and the level shift in a well of its own on vcasc
+print("dcc: drawing the cascode")
+cascode_above = {"dg": mirror_gates["dg"], "cd": Track("cd", -66.8), "vref": Track("vref", -66.2)}
+cascode_below = {"vcasc": Track("vcasc", -77.4), "vss": Track("vss", -78.0)}
+cascode = Mos("nmosHV", -3.0, -72.2, 4, 1, 1, "dg", "vcasc", "cd")
+cascode.wire(cascode_above, cascode_below, up=True)
+tap("ptap1", -4.8, -72.2, 1, 4, "vss", cascode_below)
+shift = Mos("pmosHV", 2.62, -76.2, 8, 1, 1, "vss", "vref", "vcasc")
+shift.wire(cascode_below, cascode_above, up=False)
+well("vcasc", shift.box(), tap("ntap1", 0.62, -76.2, 1, 8, "vcasc", cascode_below))
+riser(-3.6, cascode_above["cd"], buses["cd"])
+riser(shift.fingers[0].center().x, cascode_above["vref"], buses["vref"])
+riser(5.5, cascode_below["vss"], buses["vss"])
+
+# Lay the shift resistors side by side along the bottom, vcasc at the left end and vdd at the right
+shifters = [Res(2.0, y, 0.5, 92, lying=True) for y in (-82.4, -81.0, -79.6)]
+lefts, rights = zip(*(sorted(resistor.heads, key=lambda head: head.center().x) for resistor in shifters))
+for low, high in ((rights[0], rights[1]), (lefts[1], lefts[2])):
+    rect("Metal1", low.left, low.bottom, low.right, high.top)
+riser(lefts[0].center().x, Spot(lefts[0].center().y), cascode_below["vcasc"])
+riser(rights[2].center().x, Spot(rights[2].center().y), buses["vdd"])
+
+# Degenerate the mirror with its two resistors on the upper row's source tracks
+degeneration = {"ds": Res(10.0, -61.4, 1, 20, lying=True), "os": Res(10.0, -63.4, 1, 20, lying=True)}
+supply = []
+for net, resistor in degeneration.items():
+    near, far = sorted(resistor.heads, key=lambda head: head.center().x)
+    resistor.strap(resistor.heads.index(near), mirror_upper_ch[net])
+    supply.append(far)
+rect("Metal1", supply[1].left, supply[1].bottom, supply[0].right, supply[0].top)
+riser(supply[0].center().x, Spot(supply[0].center().y), buses["vdd"])
 
 # Label the ports
-for net in ("vss", "vdd", "vbn", "sel2k", "sel5k", "dcc_en", "vi", "cd"):
+for net in ("vss", "vdd", "vbn", "sel2k", "sel5k", "dcc_en", "vi", "cd", "vref"):
     buses[net].xs.append(LEFT)
     label(net, "Metal4", LEFT + 0.1, buses[net].y)
 for net in ("outn", "outp"):
