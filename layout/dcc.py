@@ -84,7 +84,8 @@ for x, height in ((-32.15, 3), (-0.5, 1), (31.15, 3)):
     tap("ptap1", x, -19.6, 1, height, "vss", below_long)
 
 # Interleave the nmos mirror of the turned current
-above_pmos = channel(-28.4, ["vdd", "dp", "vi", "dr", "vss"])
+# vi keeps vss between itself and dp, which follows vdd, so the supply ripple stays off C_I.
+above_pmos = channel(-28.4, ["vdd", "dp", "vss", "vi", "dr"])
 nmirror = row("nmosHV", -25.2, 10, 1, [(2, "dr", "dr", "vss"), (2, "vi", "dr", "vss"),
                                        (2, "vi", "dr", "vss"), (2, "dr", "dr", "vss")], 1.5, 3.0)
 for unit in nmirror:
@@ -118,7 +119,7 @@ riser(-27.6, bias_gates["dr"], above_pmos["dr"], below_pmos["dr"])
 
 # Draw the clamp below the OTA, nmos left and pmos right
 print("dcc: drawing the clamp")
-above_clamp = channel(-41.8, ["clp", "vdd", "vi", "clamp", "cln", "vss"])
+above_clamp = channel(-41.8, ["clp", "vdd", "clamp", "vi", "cln", "vss"])
 clamp_gates = channel(-47.5, ["clamp", "sel5k", "sel2k", "dcc_en"])
 clamp_n = [Mos("nmosHV", x, -44.6, w, 0.45, 1, d, g, s)
            for x, w, d, g, s in ((-19.0, 2, "vi", "clamp", "vss"), (-16.0, 1, "clamp", "dcc_en", "cln"),
@@ -144,7 +145,8 @@ for x in (-33.0, 33.0):
 
 # Run the supplies, the bias and the controls along the bottom on Metal4
 buses = {"vss": Track("vss", -51.0, 1.0, "Metal4"), "vdd": Track("vdd", -52.4, 1.0, "Metal4")}
-for i, net in enumerate(["vbn", "sel2k", "sel5k", "dcc_en", "vi", "cd", "vref"]):
+# Keep vi off cd, which carries the cascode's share of the supply ripple, with static pins between them.
+for i, net in enumerate(["vbn", "sel2k", "sel5k", "vi", "dcc_en", "cd", "vref"]):
     buses[net] = Track(net, -53.4 - 0.6 * i, 0.3, "Metal4")
 for plate in plates:
     rect("Metal5", plate.left - 0.6, -51.5, plate.right + 0.6, -49.835)
