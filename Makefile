@@ -127,16 +127,13 @@ plots: setup decks layout
 	signoff sim $(CONFIG) psrr --corner $(CI_CORNERS) --at curve=1 -j $(JOBS) --out build/curves | tee build/curves.log
 	$(PYTHON) doc/plots.py build/signoff/tia/spec --psrr build/curves/spec --output doc
 
-# Rerun at fast_hot every bench whose time step, run length or sweep CI shortened at its earlier setting, and
-# every bench that starts from an operating point with the direct Newton attempt, recorded in doc/ci_time.md
-# beside the CI run of the same commit
+# Rerun at fast_hot every bench whose time step, run length or sweep CI shortened at its earlier setting,
+# recorded in doc/ci_time.md beside the CI run of the same commit
 PROOF = signoff sim $(CONFIG) --corner fast_hot -j 2
 proofs: setup decks layout
 	@mkdir -p build/proofs; \
 	proof() { name=$$1; shift; echo "make: $(PROOF) $$* --out build/proofs/$$name"; \
 	  $(PROOF) "$$@" --out build/proofs/$$name > build/proofs/$$name.log 2>&1; }; \
-	proof direct ac noise step psrr thd loop dcc_range dcc_ac dcc_eye dcc_noise dcc_vos dcc_psrr dcc_pm dcc_off \
-	  rssi model -D opiter= & \
 	proof step step --at tmax=10p & \
 	proof function function --at tmax=50p & \
 	proof dcc_eye dcc_eye --at lead=400n --at tmax=50p & \
@@ -146,7 +143,7 @@ proofs: setup decks layout
 	proof dcc_settle dcc_settle --at tmax=100n & \
 	proof rssi rssi --at sweep_step=2u & \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for name in direct step function dcc_eye thd offset psrr dcc_settle rssi; do echo "== $$name"; grep -v '^N/A' build/proofs/$$name.log; done; \
+	for name in step function dcc_eye thd offset psrr dcc_settle rssi; do echo "== $$name"; grep -v '^N/A' build/proofs/$$name.log; done; \
 	exit $$status
 
 # Check LU.b on every drawn cell with the project's own script

@@ -1,5 +1,5 @@
 * OFCC front end, operating point
-* Written by bench/op_deck.py from ip/, 59 of 111 devices probed.
+* Written by bench/op_deck.py from ip/, 59 of 113 devices probed.
 
 .include ../ip/tia_top.spice
 .include photodiode.spice
