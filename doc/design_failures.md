@@ -105,9 +105,26 @@ The figures come from single-bench runs (`signoff sim signoff/tia.toml BENCH --c
 | At 1.5 times the chosen unit resistor, `in` sat 2.0 fF above xr at 250 uA and slow_hot, the whole of the plan's 2 fF | An on sink unit shows X its source node through its drain-to-source gain, which grows as V_DS falls toward V_DS,sat, so the degeneration loads X as the current rises. | R_S is 5.2 kOhm a unit (0.52 kOhm in all): 1.63 fF at 250 uA, slow_hot, with 0.65 V of headroom left at 250 uA there (`make dcc-budgets` on commit 92bef0c). |
 | A sink unit 2 um long moved rssi by up to 1.8 % | The copy unit's drain sits up to 1.1 V above X, and its current follows its drain voltage. | The units are 2.5 um long (1.5 %), and the copy's pmos diode is sized so that the error at 60 uA and fast_hot balances the copy's margin at 250 uA and slow_hot. |
 
+## Second version drawn
+
+The figures come from single-bench runs (`signoff sim` of one bench at one corner, or `signoff run` of a cell's own configuration) made while the sink pair, the dcc block and the bias block were drawn and while CI was shortened, each on the working tree of the commit named. The failing versions were never committed unless the row says so.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The bias block's own row read -27.3 to -29.0 dB on the schematic, against at most -30 dB | xsp2's output conductance (1.2 to 1.9 uS) works against the 35 kOhm or so of xdpc and xrpc, which sets a flat floor of -23 to -27 dB on vdd - vbpc, and 0.6 pF starts to help only near 8 MHz. A cascode on xsp2 sat in triode at slow_hot (70 mV across it), a self-cascode moved vbpc by 0.16 V and stacked units gained 4 dB. | The decoupling of vbpc is 1.35 pF (30 x 30 um), which leaves its DC level where it was: -33.0 to -34.2 dB on the schematic. |
+| The first drawing of the bias block read -31.56 dB at slow_cold | vbpc ran 50 um beside vss and took 9.4 fF to it, which works against the decoupling to vdd. | The nmos rows moved next to the pmos group and the vbpc capacitor came first, so vbpc has 8.0 fF to vss: -31.99 dB extracted at slow_cold. |
+| LVS of the first sink pair found vi, vss and the units' sources shorted | `Mos.gate_bar` takes its reach as an absolute x, 0 by default, so every gate bar ran to the cell's centre. | The script passes each finger's x. |
+| The first sink pair put 2.45 fF more at xr than at in, dark | The x and xr tracks lay at different heights over the whole row. | The two tracks trade heights over the copy unit, so each net has five short and five long drops; 1.40 fF is the largest difference, at slow_hot and 250 uA. |
+| The first cascode that holds the copy's drain near X sat in triode at 250 uA and 3.0 V (-304 mV of margin) | The 24 um pmos diode needed 1.64 V of V_SG and left the cascode no room. | The diode and the rssi output are 96 um wide (W/L 9.6). A 48u/5u diode had the room but raised the mirror's error, so the length stayed 10 um. |
+| The eye of the function bench read 53.7 % with the pattern from 400 ns and `--start` at 250 ns | The measurement sampled the bits of the hold at the mean level before the pattern as zeros, and took the bit grid's phase from the edge out of the hold, which crosses the mean where it leaves it. | Bits whose drive sits at the mean are left out, and the grid's phase comes from every edge (`tests/test_function.py`, commit 8380b7d). |
+| A 0.8 us run of thd read -59.85 dBc against -62.28 dBc at 1.2 us (fast_hot) | The distortion has not settled in the first 0.7 us after the operating point at zero photocurrent. | The run stays 1.2 us, and only its largest time step was raised (0.25 ns, within 0.02 dB). |
+| One point of the rssi sweep (10 uA, 5 kOhm) read no current at slow_cold, sample 13, so rssi_err read 16.7 % | With `noopiter`, which skips the direct Newton attempt, a sweep point whose Newton step failed settled on a wrong solution. The same deck without `noopiter`, or with 2 uA steps, read 2.33 %. | `noopiter` was dropped from every bench (commit 72c26ef), and the 5 uA sweep was kept. |
+| dcc_psrr at fast_hot fell from 45.6 dB with the dcc block as a schematic to 38.2 dB with it extracted (5 kOhm, nominal sample, commit 158c659) | The extracted wiring of the dcc block couples the supply into the loop. vi had 8.9 fF to vdd, 6.9 fF to dp (which follows vdd) and 15 fF to cd, which carries the cascode's share of the ripple, against its 10 pF. | vi now keeps vss or static pins beside it (0.2 to 2.6 fF to those nets), which gained 1.5 dB (39.7 dB). The rest of the drop was not traced to one net, and the row keeps more than 7 dB of margin. |
+| rssi_err missed at tt and fast_hot (11.5 and 12.0 % at 2 kOhm) on the drawn netlist | The amplifier's own offset over R_F takes 8 to 10 % of the 60 uA floor at the worst of 20 samples, and each change of the netlist redraws the samples. | Not mended; `signoff/pending` gives the figures and the levers. |
+
 ## Sign-off runs
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The build of a planted fault failed in a whole run of `signoff/tia.toml` on the working tree of commit 856f9b1 | The kit's PCell library writes and deletes a temporary file while it loads, and another process on the machine loaded the same library at that moment. The project draws one layout at a time. | None in the project. The faults were built and caught in the clean-clone CI runs of commits ffbbe39 and fda6b82. |
+| The build of a planted fault failed in a whole run of `signoff/tia.toml` on the working tree of commit 856f9b1 | The kit's PCell library writes and deletes a temporary file while it loads, and another process on the machine loaded the same library at that moment. The project draws one layout at a time. | The faults were built and caught in the clean-clone CI runs of commits ffbbe39 and fda6b82. Since commit 8e3c108 each layout script gives the library a temporary folder of its own (`layout/primitives.py`), so scripts can run at once. |
 | The model bench gave no value at any corner in the clean-clone CI run of commit ffbbe39, so `signoff/tia.toml` ended SIGNOFF FAIL while every other row was met | The bench's command simulates the cells that its `cell` key lists, through $SIGNOFF_NETLIST, and tia_top now instantiates dcc and sink, which that list lacked ("unknown subckt: xdut.xsink"). The benches that were run one at a time while designing did not include the model bench. | The model bench lists tia_core, bias, dcc and sink (commit fda6b82). |
