@@ -127,8 +127,9 @@ plots: setup decks layout
 	signoff sim $(CONFIG) psrr --corner $(CI_CORNERS) --at curve=1 -j $(JOBS) --out build/curves | tee build/curves.log
 	$(PYTHON) doc/plots.py build/signoff/tia/spec --psrr build/curves/spec --output doc
 
-# Rerun at fast_hot every bench whose time step, run length or sweep CI shortened at its earlier setting,
-# recorded in doc/ci_time.md beside the CI run of the same commit
+# Rerun at fast_hot every bench whose time step, run length or sweep CI shortened at its earlier setting, and
+# every bench without the shunt from each node to ground, recorded in doc/ci_time.md beside the CI run of the
+# same commit
 PROOF = signoff sim $(CONFIG) --corner fast_hot -j 2
 proofs: setup decks layout
 	@mkdir -p build/proofs; \
@@ -142,8 +143,10 @@ proofs: setup decks layout
 	proof psrr psrr dcc_psrr --at curve=1 & \
 	proof dcc_settle dcc_settle --at tmax=100n & \
 	proof rssi rssi --at sweep_step=2u & \
+	proof shunt ac noise step psrr offset power thd function loop dcc_range dcc_ac dcc_eye dcc_noise dcc_vos \
+	  dcc_psrr dcc_settle dcc_pm dcc_off rssi model -D shunt= & \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for name in step function dcc_eye thd offset psrr dcc_settle rssi; do echo "== $$name"; grep -v '^N/A' build/proofs/$$name.log; done; \
+	for name in step function dcc_eye thd offset psrr dcc_settle rssi shunt; do echo "== $$name"; grep -v '^N/A' build/proofs/$$name.log; done; \
 	exit $$status
 
 # Check LU.b on every drawn cell with the project's own script
