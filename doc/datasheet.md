@@ -166,4 +166,4 @@ The short benches were also run outside CI at five crossings of the ranges, on t
 
 ## Limits of this version
 
-The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. The cancellation loop and the sink pair are not drawn; they run as schematics with estimated wire loads, and the loop's benches have not been run at the crossings of the ranges. The dcc block draws 54 uA at 5 kOhm and 67 uA at 2 kOhm at 250 uA and tt (schematic, `make dcc-budgets` on commit 92bef0c), over the plan's 50 uA, half of it in the copy leg and the rssi output. rssi_err is met with 0.04 points to spare at fast_hot (9.96 %, extracted core with the loop on the schematic, CI run named under Performance). At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.
+The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. Since that run the sink pair, the dcc block and the bias block have been drawn, and every bench simulates all four cells extracted. The README gives the figures of the latest CI run on that netlist, where rssi_err misses its 10 % at some corners, and `signoff/pending` lists it with its cause. At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.
