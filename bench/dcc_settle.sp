@@ -8,6 +8,10 @@
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
 .param on2k=1 on5k=0 ondcc=1
 
+* shunt of every node
+* 1 TOhm stalled the power-up transient at slow_cold on a well diode of tia_top, so this bench raises it.
+.options rshunt=1e15
+
 * largest time step
 * make proofs reruns the bench at the earlier 100 ns.
 .param tmax=500n
