@@ -505,3 +505,100 @@ come from the runs that each row names, on the extracted core.
        (limit 100 mV) and bw_5k at slow_hot to 132.5 MHz, so it was not taken, and the cause stands in the
        reason of thd-stretch in ``signoff/pending``.
      - thd at every corner in CI; ``signoff/pending`` (thd-stretch)
+
+Review of the second version drawn
+----------------------------------
+
+The plan for drawing the sink pair, the dcc block and the bias block, with CI brought back within its time
+budget, was reviewed by one reviewer who read the specification, the whole plan and the built second
+version, and worked cases by hand. No simulation was run. Its findings P1 to P5 are below with the repairs
+E1 to E4 that came with them. P2 concerns the third gain code and is listed in ``signoff/pending``
+(third-code). The figures of a fix come from the runs that the row names: the clean-clone CI run of commit
+7a5147f ("the CI run" below), ``make proofs`` on the same commit, or single-bench runs made while designing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - rssi_err was met with 0.04 points to spare at fast_hot (9.96 %, sample 6, 2 kOhm, 60 uA, CI run of
+       commit 85ddd14). The copy unit sat in the dcc block, and its drain up to 1.1 V above X moved rssi
+       by up to 1.5 %.
+     - thin margin on a row of the second version
+     - The copy unit is the centre unit of the sink row, in the same rppd array, and a cascode in the dcc
+       block holds its drain within 0.3 V of X. The cascode's gate sits a pmos V_SG above vref, as X does
+       in the core less an nmos V_GS, and the rssi mirror is 96 um wide so that the cascode keeps 141 mV
+       of margin at 250 uA, slow_cold and 3.0 V. The copy's systematic error at 60 uA fell from +1.25 %
+       (fast_hot) to between -0.35 and +0.02 % over the corners. The worst of 20 samples did not reach
+       one point of margin: the amplifier's own offset over R_F, a current of the core's Z-mirror
+       mismatch, takes 8.4 % of the 60 uA floor at fast_hot by itself (sample 15, 5.0 uA of 9.86 mV
+       over 1.965 kOhm, a split of the error by a deck of its own on commit 25f0575), the copy's own
+       mismatch about 2 %, and every change of the netlist redraws the samples. In the CI run rssi_err
+       reads 11.47, 10.77, 10.37 and 11.95 % at tt, slow_cold, slow_hot and fast_hot, and ``signoff/pending`` lists the row.
+     - rssi_err over 20 samples at every corner in CI; ``signoff/pending`` (tia:spec:rssi_err)
+   * - E2
+     - The plan did not say whether the dcc block's supply current at 250 uA counts the rssi output
+       current, so 54 and 67 uA could not be judged against 50 uA.
+     - budget left undecided
+     - The budget counts the block without the rssi output current, which flows into the user's load.
+       ``doc/dcc_budgets.md`` gives the current on that basis at each corner and says whether it is met.
+     - dcc_headroom in ``make dcc-budgets``
+   * - E3
+     - The clean-clone CI run of commit 85ddd14 took 46 min of wall time and 331 min of CPU on the
+       machine of the review, past the 30 minutes that CI aims at, with the drawn cells still to come.
+     - breaks the CI budget
+     - The transients step at the largest step that their figures allow, dcc_eye starts its pattern 50 ns
+       after its settled operating point, the supply-rejection benches sweep 9.9 to 10.1 MHz and write
+       one operating point per setting, and rssi sweeps in 5 uA steps. ``make proofs`` reruns each at
+       the earlier setting at fast_hot; ``doc/ci_time.md`` gives the tolerances, the proofs and both
+       commits' times, measured on one machine.
+     - ``make proofs``; the README's CI times
+   * - E4
+     - The README mixed the user's front page with the history of moved rows.
+     - documentation
+     - The README covers the IP, its block diagram, ports, modes, results, how to run it and what CI
+       checks. The moves of the locked rows are in ``doc/row_moves.md``.
+     - README, ``doc/row_moves.md``
+   * - P1
+     - The planted input swap patched ``ip/dcc.spice`` alone, so once dcc is drawn every bench simulates
+       the unpatched drawing and dcc_pm reads its normal margin.
+     - breaks the faults check
+     - The patch also trades the two drawn straps from the isolation resistors to the input gates in
+       ``layout/dcc.py``, and the fault's build runs that script. The patched cell matches its patched
+       schematic in LVS. dcc_pm read -98.96 deg with it at tt on the extracted dcc, in a run made while
+       drawing.
+     - the fault ota_inputs_swapped in CI, caught by dcc_pm (not judged in the CI run of commit 7a5147f, where dcc_pm gave no value at tt; caught in that of commit da14a60)
+   * - P3
+     - The sink's row judged C(in) - C(xr) in one state, which left the absolute capacitance at in
+       unjudged.
+     - lets the overshoot budget go unseen
+     - ``signoff/sink.toml`` judges the capacitance that the drawn sink pair adds at in, the larger of
+       dark and the loop closed at 250 uA, at most 25 fF: 21.3, 21.5, 22.1 and 21.1 fF at tt, slow_cold, slow_hot and fast_hot. The magnitude of C(in) - C(xr) over
+       both states is printed beside it (at most 1.40 fF, budget 2 fF). The row counts the cell alone;
+       tia_top adds 6 fF of route from the sink row to the in track, so X sees about 27 fF of sink pair
+       and route, over the plan's budget of 25 fF with wiring, which no row judges. A planted slip (the
+       x route doubled as a 1 um bus over the substrate tie) reads 38.5 to 39.5 fF and is caught by the
+       row.
+     - the sink_cap row and the fault x_bus_over_tie in CI
+   * - P4
+     - The rule forbade any move of a figure when a time step changed, and the PRBS7 decks, which already
+       stepped at 50 ps, could not gain from the lever.
+     - leaves the CI budget unreachable
+     - Each figure has a tolerance set against its margin (``doc/ci_time.md``). The PRBS7 decks step at
+       100 ps, and dcc_eye starts its pattern 50 ns after the settled operating point. The function
+       bench keeps its 400 ns lead, because the larger vbpc decoupling settles up to 418 ns after the
+       supply ramp starts.
+     - ``make proofs``
+   * - P5
+     - The bias block's row on a DC current could not fail for any layout that LVS passes.
+     - makes the drawn block's check meaningless
+     - ``signoff/bias.toml`` judges the 10 MHz ripple on vdd that reaches vdd - vbp and vdd - vbpc,
+       at most -30 dB: -32.5, -32.0, -32.7 and -32.4 dB. The schematic missed it (-27.3 to -29.0 dB), so vbpc's decoupling is
+       1.35 pF. A planted slip that runs the vbpc route 90 um beside vss reads -29.09 to -29.94 dB and is
+       caught by the row.
+     - the bias_ripple row and the fault vbpc_along_vss in CI
