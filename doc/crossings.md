@@ -58,3 +58,24 @@ Every row holds at every crossing on the extracted core. The 5 kOhm overshoot at
 | noise, model / extracted (nA) | 90.0 / 88.3 | 71.2 / 70.4 | 71.2 / 70.3 | 88.7 / 87.0 | 71.1 / 70.4 | |
 
 The row model_bw holds at every crossing, with the model 1.2 to 2.7 % under the transistors. The noise figures gate nothing.
+
+
+## The cancellation loop at the crossings
+
+`make dcc-crossings` runs every bench of the cancellation loop at the five crossings with nominal devices (no mismatch samples), through `bench/outside_ci.toml`, with all four cells extracted. The table is its run on commit 158c659, whose options skipped the direct Newton attempt at each operating point; dcc_range and rssi, whose sweeps that option could spoil, were run again without it on commit 72c26ef and gave the same figures. The dcc block's wiring around vi changed after that run, which moved dcc_psrr at fast_hot by about 1.5 dB.
+
+| Figure | ff_hot_low | sf_cold_low | fs_cold_low | ss_bcs_hot | ff_wcs_cold | Limit |
+|---|---|---|---|---|---|---|
+| dcc_range, largest average current within 40 mV (uA) | 1000 | 1000 | 1000 | 880 | 1000 | at least 250 |
+| dcc_hp, low corner at 20 and 250 uA (kHz) | 20.0 | 21.9 | 23.1 | 18.1 | 22.1 | at most 30 |
+| dcc_bw, bandwidth at 100 uA (MHz) | 214.9 | 174.0 | 176.3 | 200.1 | 140.5 | at least 120 |
+| dcc_eye, PRBS7 eye (%) | 95.8 | 98.4 | 98.2 | 94.5 | 97.8 | at least 50 |
+| dcc_noise, input-referred noise at 20 uA (nA) | 91.6 | 73.5 | 73.5 | 90.2 | 73.4 | at most 100 |
+| dcc_vos, nominal sample (mV) | 0.30 | 0.24 | 0.24 | 0.27 | 0.24 | at most 40 |
+| dcc_psrr, nominal sample (dB) | 39.1 | 40.6 | 40.5 | 39.2 | 41.6 | at least 30 |
+| dcc_settle (us) | 42.1 | 42.3 | 39.1 | 48.7 | 39.1 | at most 200 |
+| dcc_pm (deg) | 81.0 | 80.7 | 80.3 | 81.6 | 80.6 | at least 60 |
+| dcc_off (uA) | 0.0016 | 0.0000 | -0.0000 | 0.0003 | 0.0004 | at most 0.1 |
+| rssi_err, nominal sample (%) | 0.48 | 0.42 | 0.45 | 0.63 | 0.27 | at most 10 |
+
+Every row of the loop holds at every crossing. The least margins are the eye and the acquisition at ss_bcs_hot (94.5 % and 48.7 us) and the supply rejection at ff_hot_low (39.1 dB), all far from their limits.
