@@ -71,3 +71,8 @@ A probe of a device name that does not exist makes ngspice print "no such device
 ## The thinnest budget
 
 **Step from 250 to 20 uA at slow_hot.** After the step down, outn does not reach R_F times 230 uA above its rest. In a scratch rerun of dcc_slew with its nodes written out, made with 1 uA of OTA bias at slow_hot and 5 kOhm, outn stopped near 1.93 V (3.0 V supply), so the OTA saw about 0.47 V, barely past its linear range, and only part of the bias was steered to the sinking side; the rate was 52.4 mV/us (`doc/design_failures.md`). With the 2 uA of commit 92bef0c it is 65.8 mV/us there, 1 % over the budget.
+
+## Supply current without the rssi output
+
+The budget of at most 50 uA counts the dcc block without the rssi output current, which flows into the user's load. dcc_headroom measures the block with its rssi output included, and that output carries a tenth of the sink current, 25 uA at 250 uA. With the cascode of the copy unit and its level shift in place, dcc_headroom at slow_cold and 250 uA gave 56.8 uA at 5 kOhm and 68.7 uA at 2 kOhm (schematic, on a copy of commit 02347c0 with that cascode, while it was designed), so the block draws 31.8 and 43.7 uA without the output and meets the budget. The level shift adds 3.1 to 6.2 uA over the corners. The table above, from the earlier `make dcc-budgets` run, includes the output current and predates the cascode.
+
