@@ -546,7 +546,8 @@ E1 to E4 that came with them. P2 concerns the third gain code and is listed in `
        current, so 54 and 67 uA could not be judged against 50 uA.
      - budget left undecided
      - The budget counts the block without the rssi output current, which flows into the user's load.
-       ``doc/dcc_budgets.md`` gives the current on that basis at each corner and says whether it is met.
+       On that basis the block draws 31.8 and 43.7 uA at 250 uA and slow_cold (5 and 2 kOhm, schematic,
+       dcc_headroom while the copy's cascode was designed), which meets the budget (``doc/dcc_budgets.md``).
      - dcc_headroom in ``make dcc-budgets``
    * - E3
      - The clean-clone CI run of commit 85ddd14 took 46 min of wall time and 331 min of CPU on the
