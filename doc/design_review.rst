@@ -514,7 +514,7 @@ budget, was reviewed by one reviewer who read the specification, the whole plan 
 version, and worked cases by hand. No simulation was run. Its findings P1 to P5 are below with the repairs
 E1 to E4 that came with them. P2 concerns the third gain code and is listed in ``signoff/pending``
 (third-code). The figures of a fix come from the runs that the row names: the clean-clone CI run of commit
-7a5147f ("the CI run" below), ``make proofs`` on the same commit, or single-bench runs made while designing.
+c633b13 ("the CI run" below), ``make proofs`` on the same commit, or single-bench runs made while designing.
 
 .. list-table::
    :header-rows: 1
@@ -539,7 +539,7 @@ E1 to E4 that came with them. P2 concerns the third gain code and is listed in `
        mismatch, takes 8.4 % of the 60 uA floor at fast_hot by itself (sample 15, 5.0 uA of 9.86 mV
        over 1.965 kOhm, a split of the error by a deck of its own on commit 25f0575), the copy's own
        mismatch about 2 %, and every change of the netlist redraws the samples. In the CI run rssi_err
-       reads 11.47, 10.77, 10.37 and 11.95 % at tt, slow_cold, slow_hot and fast_hot, and ``signoff/pending`` lists the row.
+       reads 11.47, 10.78, 10.37 and 11.96 % at tt, slow_cold, slow_hot and fast_hot, and ``signoff/pending`` lists the row.
      - rssi_err over 20 samples at every corner in CI; ``signoff/pending`` (tia:spec:rssi_err)
    * - E2
      - The plan did not say whether the dcc block's supply current at 250 uA counts the rssi output
@@ -573,7 +573,7 @@ E1 to E4 that came with them. P2 concerns the third gain code and is listed in `
        ``layout/dcc.py``, and the fault's build runs that script. The patched cell matches its patched
        schematic in LVS. dcc_pm read -98.96 deg with it at tt on the extracted dcc, in a run made while
        drawing.
-     - the fault ota_inputs_swapped in CI, caught by dcc_pm (not judged in the CI run of commit 7a5147f, where dcc_pm gave no value at tt; caught in that of commit da14a60)
+     - the fault ota_inputs_swapped in CI, caught by dcc_pm (caught in the CI run)
    * - P3
      - The sink's row judged C(in) - C(xr) in one state, which left the absolute capacitance at in
        unjudged.

@@ -60,7 +60,7 @@ rssi reads the sink current, which is the average photocurrent plus the amplifie
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 7a5147f (`bash .ci/run` with an empty HOME, 28 min 3 s of wall time on 8 cores), in which every bench of `signoff/tia.toml` simulated the four cells as Magic extracted them ("extracted"). The rows of the specification run with dcc_en low, and those of the cancellation loop with dcc_en high. Offset, supply rejection, dcc_vos, dcc_psrr and rssi_err are the worst of 20 fixed-seed mismatch samples at each corner. Where a row covers both gain settings, the figure is the worse one. Figures in bold miss their limit: the two stretch rows gate nothing, and rssi_err is listed in `signoff/pending`.
+Every figure below comes from the clean-clone CI run of commit c633b13 (`bash .ci/run` with an empty HOME, 14 min 38 s of wall time on 8 cores), in which every bench of `signoff/tia.toml` simulated the four cells as Magic extracted them ("extracted"). The rows of the specification run with dcc_en low, and those of the cancellation loop with dcc_en high. Offset, supply rejection, dcc_vos, dcc_psrr and rssi_err are the worst of 20 fixed-seed mismatch samples at each corner. Where a row covers both gain settings, the figure is the worse one. Figures in bold miss their limit: the two stretch rows gate nothing, and rssi_err is listed in `signoff/pending`.
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Every figure below comes from the clean-clone CI run of commit 7a5147f (`bash .c
 | worst phase margin of four loops (deg) | at least 45 | extracted | 66.3 | 69.1 | 67.4 | 61.0 |
 | THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.3 | **-39.4** | -62.3 |
 | noise, stretch (nA rms) | at most 70 | extracted | **80.3** | 69.0 | **85.4** | **89.2** |
-| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.77 | 1.82 | 1.70 | 2.31 |
+| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.77 | 1.76 | 1.71 | 2.31 |
 | 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.3 | 137.0 | 133.4 | 227.5 |
 | least V_DS - V_DS,sat, project row (mV) | at least 100 | schematic | 178 | 161 | 119 | 124 |
 
@@ -93,9 +93,9 @@ Every figure below comes from the clean-clone CI run of commit 7a5147f (`bash .c
 | dcc_vos: residual `outp - outn` at 0 and 100 uA (mV) | at most 40 | extracted | 18.4 | 19.2 | 19.0 | 17.2 |
 | dcc_psrr: 10 MHz supply rejection at 100 uA (dB) | at least 30 | extracted | 41.6 | 41.8 | 41.4 | 38.8 |
 | dcc_settle: acquisition after power-up, to 250 uA and to 20 uA (us) | at most 200 | extracted | 43.9 | 44.2 | 51.6 | 43.0 |
-| dcc_pm: phase margin of the loop at 20 and 250 uA (deg) | at least 60 | extracted | no value | no value | no value | no value |
-| dcc_off: sink current with both selects low, dcc_en high (uA) | at most 0.1 | extracted | 0.0001 | 0.0000 | 0.0003 | 0.0036 |
-| rssi_err: tracking error of rssi from 10 to 250 uA (%) | at most 10 | extracted | **11.47** | **10.77** | **10.37** | **11.95** |
+| dcc_pm: phase margin of the loop at 20 and 250 uA (deg) | at least 60 | extracted | 81.3 | 81.3 | 82.3 | 81.2 |
+| dcc_off: sink current with both selects low, dcc_en high (uA) | at most 0.1 | extracted | 0.0006 | 0.0004 | 0.0007 | 0.0038 |
+| rssi_err: tracking error of rssi from 10 to 250 uA (%) | at most 10 | extracted | **11.47** | **10.78** | **10.37** | **11.96** |
 
 | Figure of a drawn cell alone | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Every figure below comes from the clean-clone CI run of commit 7a5147f (`bash .c
 
 dcc_range sweeps the average current up to 1 mA, four times the row, so 1000 is the end of the sweep, a lower bound. The headroom row is judged on the schematic in `signoff/tia_headroom.toml`, because its bench probes devices by name. The specification asks for supply rejection, offset and power on the schematic; they are taken here on the extracted netlist, which holds those rows to the same limits.
 
-In that run `signoff/tia_core.toml`, `sink.toml`, `dcc.toml`, `bias.toml` and `tia_headroom.toml` ended SIGNOFF PASS, with the planted layout slips of the core, the sink pair and the bias block caught. `signoff/tia.toml` ended SIGNOFF FAIL: besides rssi_err, which is listed, the operating point of dcc_pm at tt was not solved with that commit's 1000 TOhm shunt, so dcc_pm has no figure above (the row gave no value at tt, and signoff then writes none), and the planted input swap, which dcc_pm catches, could not be judged. The swapped switches and Cc at twice its area were caught. The next commit returns the shunt to 1 TOhm, under which dcc_pm solved at every corner (81.2 to 82.3 deg) in the clean-clone CI run of commit da14a60, and keeps 1000 TOhm for dcc_settle alone, whose power-up stalled under 1 TOhm at slow_cold in that run. The clean-clone CI run of that last commit had not finished when these tables were written.
+In that run `signoff/tia.toml` ended SIGNOFF OPEN, with rssi_err the one failing row and listed in `signoff/pending`, and its three planted faults caught (the swapped switches by the ratio row, Cc at twice its area by bw_2k and the OTA's inputs swapped by dcc_pm on the extracted dcc block). `signoff/tia_core.toml`, `sink.toml`, `dcc.toml`, `bias.toml` and `tia_headroom.toml` ended SIGNOFF PASS, with the planted layout slips of the core, the sink pair and the bias block caught. The run took 5557 s of user time against 11041 s for commit 85ddd14 on the same machine (50 %), and its longest run, function at slow_hot, 233 s (`doc/ci_time.md`).
 
 `doc/row_moves.md` gives how each locked row moved from the first version to this run, and why.
 
@@ -199,7 +199,6 @@ These runs are too long for CI or serve design work. Each writes its record in `
 `signoff/pending` lists every figure not yet met and every part not yet built, with its reason, and CI prints it at the end of every run:
 
 - rssi_err, the tracking error of the signal-strength output, misses its 10 % at some corners (see Results). The floor is the amplifier's own offset over R_F, a current of the core's Z-mirror mismatch, which takes 8 to 10 % of the 60 uA floor by itself at the worst of 20 samples. The cascode that holds the copy's drain near X removed the copy's systematic error, and every change of the netlist redraws the samples. A better matched Z mirror or more than one copy unit would be needed.
-- CI time. With all four cells extracted every operating point costs about twice as much, and the CPU time of `.ci/run` stays near that of commit 85ddd14 instead of 60 % of it (`doc/ci_time.md`).
 - The two stretch rows, noise (70 nA) and THD (-40 dBc), are missed at some corners, and the model's split of the OFCC noise is ill-posed (see `model/README.md`). None of these gates anything.
 - The model has no cancellation loop yet, and the third gain code (both selects high) is not characterised.
 - Two items where the sign-off or the kit cannot serve the design. The kit's LU.b check passes an N+ area that only touches the ties grown by 20 um, so `layout/latchup.py` measures every point instead. Magic's extraction holds no junction between an n-well and the substrate, so the wells tied to X and W carry theirs as diodes in tia_top, sized from the drawn wells (`doc/well_junctions.md`).

@@ -52,5 +52,6 @@ All runs below are `bash .ci/run` on a clean clone with an empty HOME, timed by 
 | 97a485a | four cells drawn, every lever of this page, no shunt | 28 min 18 s | 11085 s (100 %) | tia FAIL: dcc_vos and dcc_psrr at slow_cold, sample 13 (operating point unsettled); rssi_err listed |
 | da14a60 | 1 TOhm shunt | 14 min 24 s | 5395 s (49 %) | tia FAIL: dcc_settle at slow_cold (power-up transient stalled); rssi_err listed |
 | 7a5147f | 1000 TOhm shunt | 28 min 3 s | 9891 s (90 %) | tia FAIL: dcc_pm at tt (operating point not solved); rssi_err listed |
+| c633b13 | 1 TOhm shunt, 1000 TOhm in dcc_settle alone | 14 min 38 s | 5557 s (50 %) | tia OPEN (rssi_err listed), every other configuration PASS |
 
-The budget is at most 60 % of 11041 s, that is 6625 s, at most 30 minutes of wall time and at most 6 minutes a run. Commit da14a60 met the CPU and wall budgets, but not every row ran. The longest single runs were the PRBS7 decks at slow_cold (dcc_eye 512 s of wall time in the run of commit 97a485a). With all four cells extracted an operating point costs about twice what it did, and the shunt decides how fast it converges, so the CPU time follows the shunt. `signoff/pending` lists the CI time as open (ci-time).
+The budget is at most 60 % of 11041 s, that is 6625 s, at most 30 minutes of wall time and at most 6 minutes a run. Commit c633b13 meets all three: 50 % of the CPU time, 14 min 38 s of wall time, and 233 s for its longest run (function at slow_hot). Before the shunt the longest runs were the PRBS7 decks at slow_cold (dcc_eye 512 s of wall time in the run of commit 97a485a). With all four cells extracted an operating point costs about twice what it did, and the shunt decides how fast it converges, so the CPU time follows the shunt. 

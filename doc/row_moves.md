@@ -22,11 +22,12 @@ The first version's figures come from the clean-clone CI run of commit 92672e7. 
 
 The headroom row did not move. The loads at W are 13 and 12 fF of wire from V1 and 22 fF of OTA with its wire; those at in and xr are 13 to 15 and 12 to 13 fF of sink pair with its wire.
 
+
 ## From the second version's first cut to all four cells drawn
 
-The figures come from the CI run of commit 85ddd14, run again on this machine beside the new one, and from the clean-clone CI run of commit 7a5147f. Between them the sink pair, the dcc block and the bias block were drawn and are simulated extracted, the copy unit moved into the sink row with its cascode, the wire loads between the cells were taken from the drawn floorplan, the PRBS7, step, thd, offset, dcc_settle and rssi benches were shortened as `doc/ci_time.md` shows, and every node got a 1000 TOhm shunt. The worst of 20 samples is given where the row takes samples.
+The figures come from the CI run of commit 85ddd14, run again on this machine beside the new one, and from the clean-clone CI run of commit c633b13. Between them the sink pair, the dcc block and the bias block were drawn and are simulated extracted, the copy unit moved into the sink row with its cascode, the wire loads between the cells were taken from the drawn floorplan, the PRBS7, step, thd, offset, dcc_settle and rssi benches were shortened as `doc/ci_time.md` shows, and every node got a 1000 TOhm shunt. The worst of 20 samples is given where the row takes samples.
 
-| Row | 85ddd14: tt, slow_cold, slow_hot, fast_hot | 7a5147f | Why |
+| Row | 85ddd14: tt, slow_cold, slow_hot, fast_hot | c633b13 | Why |
 |---|---|---|---|
 | ratio | 2.498, 2.499, 2.496, 2.496 | 2.498, 2.499, 2.496, 2.496 | unchanged |
 | bw_2k | 192.1, 144.9, 139.4, 248.3 | 192.7, 145.6, 140.1, 248.0 | the sink pair's larger capacitance at X and the drawn cells' loads at W |
@@ -42,7 +43,7 @@ The figures come from the CI run of commit 85ddd14, run again on this machine be
 | thd | -58.9, -41.2, -39.4, -62.3 | -58.9, -41.3, -39.4, -62.3 |  |
 | function | 98.0, 97.6, 97.2, 95.9 | 97.6, 97.7, 97.4, 95.6 | the loads at X and W |
 | stability | 66.5, 69.4, 67.6, 61.3 | 66.3, 69.1, 67.4, 61.0 | the loads at X and W |
-| model_bw | 1.61, 1.51, 1.60, 2.40 | 1.77, 1.82, 1.70, 2.31 | the model bench characterises the OFCC inside the new tia_top |
+| model_bw | 1.61, 1.51, 1.60, 2.40 | 1.77, 1.76, 1.71, 2.31 | the model bench characterises the OFCC inside the new tia_top |
 | dcc_range | 1000, 1000, 815, 1000 | 1000, 1000, 816, 1000 |  |
 | dcc_hp | 22.9, 24.1, 18.7, 21.6 | 20.3, 20.8, 16.9, 19.5 | the OTA's drawn finger counts (6 to 8 %) and its extracted wiring |
 | dcc_bw | 177.3, 135.6, 132.2, 226.7 | 178.1, 136.7, 132.9, 226.6 | the loads at X and W |
@@ -51,6 +52,6 @@ The figures come from the CI run of commit 85ddd14, run again on this machine be
 | dcc_vos | 18.4, 18.8, 18.8, 17.4 | 18.4, 19.2, 19.0, 17.2 | the redraw of the samples |
 | dcc_psrr | 47.1, 40.9, 40.2, 43.8 | 41.6, 41.8, 41.4, 38.8 | the supply coupled through the extracted dcc block's wiring (doc/design_failures.md) |
 | dcc_settle | 40.0, 39.5, 47.9, 40.0 | 43.9, 44.2, 51.6, 43.0 | the lower gm of the drawn OTA |
-| dcc_pm | 83.0, 82.9, 83.8, 82.9 | no value (tt not solved); 81.3, 81.3, 82.3, 81.2 in the CI run of da14a60 | the wiring on the OTA's mirror nodes |
-| dcc_off | 0.0000, 0.0000, 0.0001, 0.0026 | 0.0001, 0.0000, 0.0003, 0.0036 |  |
-| rssi_err | 8.76, 7.51, 7.47, 9.96 | 11.47, 10.77, 10.37, 11.95 | the redraw of the samples; the cascode removed the copy's systematic error |
+| dcc_pm | 83.0, 82.9, 83.8, 82.9 | 81.3, 81.3, 82.3, 81.2 | the wiring on the OTA's mirror nodes |
+| dcc_off | 0.0000, 0.0000, 0.0001, 0.0026 | 0.0006, 0.0004, 0.0007, 0.0038 |  |
+| rssi_err | 8.76, 7.51, 7.47, 9.96 | 11.47, 10.78, 10.37, 11.96 | the redraw of the samples; the cascode removed the copy's systematic error |
