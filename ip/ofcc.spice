@@ -39,10 +39,11 @@ xrnc snc vss vss rppd w=0.5u l=6.93u b=0 $ four times the degeneration for the q
 xncc zc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter cascode
 
 * Z capacitor
-* The series resistor puts a zero near 550 MHz against the X pole, so the 5 kOhm loop keeps 60 deg at fast_hot.
+* The series resistor puts a zero near 390 MHz, close to the X pole, which it partly cancels. The 5 kOhm loop
+* is least damped with slow MOS and fast passives (ss_bcs_hot), where R_X is high and the crossover too.
 * Its rppd and cap_cmim follow the corners of R_F and C_Zf, so the zero stays near a fixed multiple of the crossover.
-xrzf z zf vss rppd w=1u l=6.38u b=0 $ 1.67 kOhm, scaled with C_Zf so the zero against the X pole stays put
-xczf zf vss cap_cmim w=10.6u l=10.6u $ 170 fF, set between bw_5k at slow_hot and overshoot_5k at ss_bcs_hot on the extracted core
+xrzf z zf vss rppd w=0.7u l=6.38u b=0 $ 2.4 kOhm, sets the damping at ss_bcs_hot with the sink and dcc loads on X and W, narrow so its drawn length stays
+xczf zf vss cap_cmim w=10.6u l=10.6u $ 170 fF, sets bw_5k at slow_hot on the extracted core
 
 * W buffer followers
 xsbp bp vbp vdd vdd sg13_hv_pmos w=64u l=1u ng=16 $ four pmos units, 100 uA

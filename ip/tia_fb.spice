@@ -23,10 +23,10 @@ xr5k10 r5k9 end5k vss rppd w=3u l=5.51u $ unit
 xsw5k end5k sel5k x vss sg13_hv_nmos w=10u l=0.45u ng=2 $ exactly 2/5 of the 2k switch, so R_sw cancels in the ratio
 
 * Z compensation
-* R_cc gives Cc the zero that R_zf gives C_Zf (R_cc Cc near R_zf C_Zf with the switch), so the 2 kOhm loop
-* keeps the phase of the 5 kOhm one once extraction loads Z, and Cc can be smaller for bandwidth at slow_hot.
+* R_cc gives Cc a zero of its own, so the 2 kOhm loop keeps about the phase margin of the 5 kOhm one once
+* extraction loads Z, and Cc can be smaller for bandwidth at slow_hot.
 xcc z ccplate cap_cmim w=11.5u l=11.5u $ 200 fF at typical, set with R_cc for the 2 kOhm loop on the extracted core
-xrcc ccplate ccres vss rppd w=1u l=4.8u b=0 $ 1.25 kOhm, same rppd as R_zf so the two zeros track
+xrcc ccplate ccres vss rppd w=1u l=4.8u b=0 $ 1.25 kOhm, rppd like R_zf so the two zeros track the passives
 xswcc ccres ccen vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 200 Ohm at slow_cold, part of R_cc's zero
 
 .ends tia_fb

@@ -93,7 +93,7 @@ ports = [q2_gates["vref"], switch_gates["sel2k"], switch_gates["sel5k"], array_t
 
 # Draw one OFCC with its feedback network; the replica lies at x = u, the main half mirrored
 
-C_ZF_SIDE, R_ZF_LENGTH = 10.6, 6.38
+C_ZF_SIDE, R_ZF_WIDTH, R_ZF_LENGTH = 10.6, 0.7, 6.38
 CC_SIDE, R_CC_LENGTH = 11.5, 4.8
 GLOBAL = {"vdd", "vss", "vref", "vbn", "vbp", "vbnc", "vbpc", "sel2k", "sel5k", "ccen"}
 PORTS = {"m": {"x": "in", "w": "outn", "zc": "zcm", "fb": "fbn"},
@@ -165,7 +165,7 @@ def half(side, h):
           pbottom["vdd"], pmiddle["vdd"], rails["vdd"])
 
     # Lay R_zf between the two cascode rows
-    r_zf = res(31.5, 6.9, 1, R_ZF_LENGTH, lying=True)
+    r_zf = res(31.5, 6.9, R_ZF_WIDTH, R_ZF_LENGTH, lying=True)
     zf_head, z_head = ends(r_zf)
 
     # Draw the nmos Z mirror, cascodes below, legs and source resistors above
