@@ -84,11 +84,13 @@ crossings: setup decks layout
 contributions: setup decks layout
 	signoff sim bench/outside_ci_schematic.toml contributions --corner fast_hot,tt -j 2 --out build/contributions | tee build/contributions.log
 
-# Run ac, step and loop with the inner well junctions where the loops are least damped, recorded in doc/well_junctions.md
-# The step runs at the 10 ps that CI shortened, because its row there has the least room.
+# Run ac, step and loop with the inner well junctions where the loops are least damped, recorded in
+# doc/well_junctions.md
+# The step runs at the 10 ps that CI shortened, because its row at ss_bcs_hot has the least room, and over
+# the 30 mismatch samples of that row.
 wells: setup decks layout
 	signoff sim bench/outside_ci_wells.toml ac loop wellcap --corner fast_hot,ss_bcs_hot -j 3 --out build/wells | tee build/wells.log
-	signoff sim bench/outside_ci_wells.toml step --corner fast_hot,ss_bcs_hot --at tmax=10p -j 2 --out build/wells_step \
+	signoff sim bench/outside_ci_wells.toml step --corner fast_hot,ss_bcs_hot --at tmax=10p -j $(JOBS) --out build/wells_step \
 	  | tee -a build/wells.log
 
 # Run the model and the transistor benches at the CI corners, recorded in doc/model_records.md

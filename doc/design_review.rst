@@ -118,7 +118,7 @@ findings beside the transistor-level runs that answer them.
      - Taken once the core was drawn. On the schematic the loops stayed balanced (60.9 and 61.0 deg at
        fast_hot, CI run of commit 0271f09), but on the extracted core with every well junction the
        2 kOhm loop fell to 59.8 deg and 9.08 % overshoot at fast_hot (``make wells``, commit ab79ee6).
-       Cc now has a 1.25 kOhm rppd in series (R_cc Cc near R_zf C_Zf with the switch) and is 200 fF:
+       Cc got a 1.25 kOhm rppd in series and is 200 fF:
        61.7 deg and 6.8 % at fast_hot on the extracted core (commit 745e9a4).
      - loop and step benches at every corner, both settings
    * - Z2
@@ -512,8 +512,8 @@ Review of the second version drawn
 The plan for drawing the sink pair, the dcc block and the bias block, with CI brought back within its time
 budget, was reviewed by one reviewer who read the specification, the whole plan and the built second
 version, and worked cases by hand. No simulation was run. Its findings P1 to P5 are below with the repairs
-E1 to E4 that came with them. P2 concerns the third gain code and is listed in ``signoff/pending``
-(third-code). The figures of a fix come from the runs that the row names: the clean-clone CI run of commit
+E1 to E4 that came with them, and F1, a fault found later at a crossing. P2 concerns the third gain code
+and is listed in ``signoff/pending`` (third-code). The figures of a fix come from the runs that the row names: the clean-clone CI run of commit
 c633b13 ("the CI run" below), ``make proofs`` on the same commit, or single-bench runs made while designing.
 
 .. list-table::
@@ -603,3 +603,8 @@ c633b13 ("the CI run" below), ``make proofs`` on the same commit, or single-benc
        1.35 pF. A planted slip that runs the vbpc route 90 um beside vss reads -29.09 to -29.94 dB and is
        caught by the row.
      - the bias_ripple row and the fault vbpc_along_vss in CI
+   * - F1
+     - With the sink and dcc loads, the 5 kOhm step at ss_bcs_hot with inner well junctions overshot 10.41 %.
+     - misses overshoot_5k
+     - R_zf 2.4 kOhm, zero near 390 MHz: 7.65 % (``make wells``, commit d2b4414).
+     - row ``overshoot_5k_wells`` (``make wells``)

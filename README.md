@@ -157,7 +157,7 @@ These runs are too long for CI or serve design work. Each writes its record in `
 | `make records` | the model against ac, step, noise and loop at the CI corners, over the photodiode capacitance and with both selects high (`doc/model_records.md`) |
 | `make dcc-budgets` | the budgets of the cancellation loop on the schematics: slew, headroom, capacitance, common-mode range, noise shares and supply current (`doc/dcc_budgets.md`) |
 | `make offset200` | 200 offset samples at slow_cold (`doc/offset200.md`) |
-| `make wells` | ac, step and loop with the inner well junctions of the core (`doc/well_junctions.md`) |
+| `make wells` | ac, step and loop with the inner well junctions of the core, the 5 kOhm step at ss_bcs_hot held to its own row over 30 mismatch samples (`doc/well_junctions.md`) |
 | `make contributions` | the noise of every device, on the schematic (`doc/noise_contributions.md`) |
 | `make plots`, `make layout-png` | the datasheet's curves and the layout pictures |
 
@@ -189,7 +189,7 @@ These runs are too long for CI or serve design work. Each writes its record in `
 
 | Cell | Size (um) | Wiring, extracted (fF) |
 |---|---|---|
-| tia_core | 148.9 x 81.1 | 1015.8 |
+| tia_core | 148.9 x 81.1 | 1015.3 |
 | sink | 146.9 x 32.1 | 179.7 |
 | dcc | 189.2 x 94.0 | 869.5 |
 | bias | 146.1 x 63.6 | 239.9 |

@@ -60,7 +60,7 @@ Each half is an OFCC closed as a current-feedback transimpedance amplifier. The 
 
 Feed 50 uA into `iref`. The bias block mirrors it into every OFCC current source through cascoded lines, with the nmos lines referred to vss and the pmos lines referred and decoupled to vdd. vref, the Y voltage of both halves, comes from a copy of the follower stack and tracks the centre of the X window over process and temperature.
 
-The Z node of each OFCC carries a cap_cmim of 10.6 um square (170 fF) in series with a 1.67 kOhm rppd. The resistor puts a zero near 560 MHz that offsets the pole of the photodiode capacitance at X, which is what limits the damping of the 5 kOhm loop at fast_hot. In the 2 kOhm code a further 200 fF (Cc) is switched onto Z through a 1.25 kOhm rppd, which gives Cc about the same zero, so both loops keep a similar margin. Because the resistors and capacitors move together with the passive corner, the zeros stay near a fixed multiple of the crossover.
+The Z node of each OFCC carries a cap_cmim of 10.6 um square (170 fF) in series with a 2.4 kOhm rppd. The resistor puts a zero near 390 MHz that offsets the pole of the photodiode capacitance at X. That pole limits the damping of the 5 kOhm loop, most of all with slow MOS and fast passives at 85 C, where R_X is highest and the crossover high. In the 2 kOhm code a further 200 fF (Cc) is switched onto Z through a 1.25 kOhm rppd, which gives Cc a zero of its own, so both loops keep a similar margin. Because the resistors and capacitors move together with the passive corner, the zeros stay near a fixed multiple of the crossover.
 
 ## Performance
 
@@ -154,7 +154,7 @@ print(model.bandwidth(params, "5k", c_pd=0.7e-12) / 1e6, "MHz")
 
 ## Layout
 
-The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit fda6b82. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit 75b6cea, which the layout script has drawn unchanged since:
+The core (both OFCCs and their feedback networks) is drawn by `layout/tia_core.py` from the kit's PCells, 148.9 um by 81.1 um. It passes the kit's DRC and matches the schematic in LVS in the CI run of commit fda6b82. The input devices of both halves sit in common centroid at the centre, each half's Z mirrors and compensation form a column beside it, the W buffers are outermost and the feedback strings of both halves form one interleaved row at the bottom. Drawn by `doc/layout_plot.py` from the GDS of commit d2b4414:
 
 ![Layout of tia_core](layout.png)
 
@@ -162,7 +162,7 @@ Place the bias block near the core and keep vref, the bias lines and the W-to-st
 
 ## Crossings and mismatch
 
-The short benches were also run outside CI at five crossings of the ranges, on the schematic and again on the extracted core, with the results in `doc/crossings.md`. Every row holds there on the extracted core. The 5 kOhm overshoot at ss MOS with bcs passives, 85 C and 3.0 V is the closest figure, 8.8 %, and 9.6 % with the n-well junctions of the inner nodes as well (`doc/well_junctions.md`). The model bench was run at the crossings too (`make model-crossings`, also in `doc/crossings.md`). The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`, on the schematic before the core was drawn.
+The short benches were also run outside CI at five crossings of the ranges, on the schematic and again with all four cells extracted, with the results in `doc/crossings.md`. Every row holds there. The 5 kOhm loop is least damped with ss MOS and bcs passives at 85 C and 3.0 V, where its step overshoots by 7.0 % (`make crossings` on commit d2b4414). With the n-well junctions of the inner nodes as well it overshoots by 7.65 % (`make wells` on the same commit), and by at most 8.13 % over 30 mismatch samples (`doc/well_junctions.md` names the run). The model bench and the benches of the cancellation loop were run at the crossings too (`make model-crossings` and `make dcc-crossings`, also in `doc/crossings.md`). The 200-sample offset run at slow_cold is recorded in `doc/offset200.md`, on the schematic before the core was drawn.
 
 ## Limits of this version
 

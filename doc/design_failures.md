@@ -122,6 +122,14 @@ The figures come from single-bench runs (`signoff sim` of one bench at one corne
 | dcc_psrr at fast_hot fell from 45.6 dB with the dcc block as a schematic to 38.2 dB with it extracted (5 kOhm, nominal sample, commit 158c659) | The extracted wiring of the dcc block couples the supply into the loop. vi had 8.9 fF to vdd, 6.9 fF to dp (which follows vdd) and 15 fF to cd, which carries the cascode's share of the ripple, against its 10 pF. | vi now keeps vss or static pins beside it (0.2 to 2.6 fF to those nets), which gained 1.5 dB (39.7 dB). The rest of the drop was not traced to one net, and the row keeps more than 7 dB of margin. |
 | rssi_err missed at tt and fast_hot (11.5 and 12.0 % at 2 kOhm) on the drawn netlist | The amplifier's own offset over R_F takes 8 to 10 % of the 60 uA floor at the worst of 20 samples, and each change of the netlist redraws the samples. | Not mended; `signoff/pending` gives the figures and the levers. |
 
+## Damping at the crossings
+
+The figures come from `signoff sim bench/outside_ci_wells.toml step --corner ss_bcs_hot --at tmax=10p` on commit 3f7aec6, from `make wells` on commit d2b4414, and from ac runs of the same configuration on copies of their extracted decks with one element edited in (uncommitted runs while designing, overshoot taken from the ac response). All four cells are extracted and the inner well junctions added.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The 5 kOhm step at ss_bcs_hot (ss MOS, bcs passives, 3.0 V, 85 C) overshot by 10.41 % with the inner well junctions, against 10 %. The records gave 9.56 %, made before the sink pair and the dcc block joined tia_top, and CI runs the step at its four corners without the inner junctions. | Slow MOS raise R_X and fast passives raise the crossover, so the X pole sits closest to the crossover there. The sink pair and its route add about 27 fF at in and the dcc block about 22 fF at each W, which took 0.57 and 0.22 points of overshoot in the ac runs. | R_zf is 2.4 kOhm, 0.7 um wide at the same length, which moves the zero from about 560 to 390 MHz: 7.65 % in the step. In the ac runs the overshoot fell from 10.2 to 7.4 % for 2.7 % of bandwidth at slow_hot, while a larger C_Zf cost about four times the bandwidth for the same damping. The row overshoot_5k_wells judges the case in `make wells`. |
+
 ## Sign-off runs
 
 | Failure | Cause | Fix |

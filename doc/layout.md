@@ -13,12 +13,12 @@ The core is 148.9 um wide and 81.1 um high (12068 um2). The main half is drawn o
 - The W buffer is outermost, its nmos in one row with the Cc switch and its pmos in three wells above (bp, W and vdd). R_cc lies below the buffer, between the Cc plate and its switch.
 - The 28 rppd units of both halves' strings form one row at the bottom, symmetric about the centre, with a dummy at each end. Each string runs from one end of the row to the other with its jumpers alternately above and below, so the jumpers of the two strings are alike.
 
-Every device strip goes on Metal1 to a Metal2 track, Metal3 risers join the tracks, and Metal4 carries the supply rails and the bias buses. X, Z and the mirror gates dp and dn are drawn at the least width. The extraction puts this wiring capacitance on the nodes that set the loops, summed over every capacitor of the extracted netlist at the node, to ground and to other nets (main and replica, commit 75b6cea):
+Every device strip goes on Metal1 to a Metal2 track, Metal3 risers join the tracks, and Metal4 carries the supply rails and the bias buses. X, Z and the mirror gates dp and dn are drawn at the least width. The extraction puts this wiring capacitance on the nodes that set the loops, summed over every capacitor of the extracted netlist at the node, to ground and to other nets (main and replica, commit d2b4414):
 
 | Node | Wiring (fF) |
 |---|---|
 | X (in, xr) | 33.5, 32.0 |
-| Z | 22.4, 21.6 |
+| Z | 22.3, 21.6 |
 | W (outn, outp) | 30.8, 30.7 |
 | dp | 18.3, 20.7 |
 | dn | 23.9, 24.9 |

@@ -22,24 +22,24 @@ Each junction has the size of a well that `layout/tia_core.py` draws, and the sc
 | np | xp1 (20 um, 4 fingers) | 2 x 4.40 x 6.24 | 54.9 | 42.6 | 2.66 V, 20.7 fF | 2.76 V, 20.5 fF |
 | bp | xbp1 (40 um, 10 fingers) | 10.64 x 5.24 | 55.8 | 31.8 | 2.64 V, 14.3 fF | 2.74 V, 14.1 fF |
 
-Each half carries the same junctions. The capacitances at fast_hot are from the wellcap bench of `make wells` on the extracted core (commit 745e9a4), and those at tt from the same bench in an uncommitted run on the schematic while the core was drawn. The drawn X junction is larger than the 17 fF of the PCell's own well, because the quad needs two wells and each needs its own tap. `bench/pcell_wells.py` prints the PCell wells that the first sizes came from (10.90 x 6.24 um at X, 20.26 x 6.24 um at W, 5.44 x 5.24 um at np and 9.34 x 5.24 um at bp).
+Each half carries the same junctions. The capacitances at fast_hot are from the wellcap bench of `make wells` with all four cells extracted (commit d2b4414), and those at tt from the same bench in an uncommitted run on the schematic while the core was drawn. The drawn X junction is larger than the 17 fF of the PCell's own well, because the quad needs two wells and each needs its own tap. `bench/pcell_wells.py` prints the PCell wells that the first sizes came from (10.90 x 6.24 um at X, 20.26 x 6.24 um at W, 5.44 x 5.24 um at np and 9.34 x 5.24 um at bp).
 
 ## The run with the inner junctions
 
-`make wells` runs the ac, step and loop benches with all eight junctions at fast_hot and at the crossing ss_bcs_hot, where the loops are least damped, through `bench/outside_ci_wells.toml`, which simulates the extracted core and holds it to the locked limits. Its decks include the ac, step and loop decks of CI and add the four inner junctions. The operating voltages that wellcap prints at np and bp (2.5 to 2.8 V) show that the diodes sit on the inner nets, since a diode on a net of its own would rest at 0 V.
+`make wells` runs the ac, step and loop benches with all eight junctions at fast_hot and at the crossing ss_bcs_hot, where the loops are least damped, through `bench/outside_ci_wells.toml`, which simulates all four cells extracted and holds them to the locked limits. Its decks include the ac, step and loop decks of CI and add the four inner junctions. The operating voltages that wellcap prints at np and bp (2.5 to 2.8 V) show that the diodes sit on the inner nets, since a diode on a net of its own would rest at 0 V. The configuration also holds the 5 kOhm step at ss_bcs_hot to a row of its own, overshoot_5k_wells (at most 10 % in each of 30 mismatch samples), and `make wells` runs the step at 10 ps.
 
-The table compares the extracted core with the port junctions of tia_top alone (`make crossings`, as CI runs it) and with the inner junctions added (`make wells`), both on commit 745e9a4.
+The table compares the port junctions of tia_top alone (`make crossings`, as CI runs it, with the step at 50 ps) with the inner junctions added (`make wells`), both on commit d2b4414.
 
 | Figure | fast_hot, ports | fast_hot, ports and inner | ss_bcs_hot, ports | ss_bcs_hot, ports and inner | Limit |
 |---|---|---|---|---|---|
-| overshoot, 2 kOhm (%) | 6.82 | 7.47 | 7.22 | 7.85 | at most 10 |
-| overshoot, 5 kOhm (%) | 7.31 | 7.99 | 8.84 | 9.56 | at most 10 |
-| settling, 5 kOhm (ns) | 5.08 | 5.13 | 5.88 | 5.92 | at most 15 |
-| worst phase margin (deg) | 61.7 | 61.1 | 60.2 | 59.7 | at least 45 |
-| bandwidth, 2 kOhm (MHz) | 249.3 | 248.8 | 216.8 | 216.7 | at least 120 |
-| bandwidth, 5 kOhm (MHz) | 228.4 | 228.3 | 202.1 | 202.1 | at least 120 |
+| overshoot, 2 kOhm (%) | 5.92 | 6.50 | 6.46 | 7.04 | at most 10 |
+| overshoot, 5 kOhm (%) | 5.18 | 5.81 | 6.98 | 7.65 | at most 10 |
+| settling, 5 kOhm (ns) | 4.77 | 4.85 | 5.73 | 5.77 | at most 15 |
+| worst phase margin (deg) | 62.8 | 62.3 | 61.9 | 61.4 | at least 45 |
+| bandwidth, 2 kOhm (MHz) | 250.3 | 249.9 | 215.9 | 215.9 | at least 120 |
+| bandwidth, 5 kOhm (MHz) | 232.1 | 232.3 | 203.1 | 203.3 | at least 120 |
 
-The inner junctions add about 0.7 points of overshoot. At fast_hot every figure keeps the architecture's margins (overshoot at most 8.5 %, phase margin at least 55 deg). At the crossing ss_bcs_hot the 5 kOhm overshoot passes that margin and keeps 0.44 points to the limit. This run set the compensation of the drawn core: before R_cc was added, the 2 kOhm overshoot with every junction was 9.08 % at fast_hot (commit ab79ee6), as the design failure notes record.
+The inner junctions add about 0.6 to 0.7 points of overshoot. At fast_hot every figure keeps the architecture's margins (overshoot at most 8.5 %, phase margin at least 55 deg), and so does ss_bcs_hot. Over 30 mismatch samples at ss_bcs_hot the 5 kOhm overshoot lies between 6.94 and 8.13 % (sigma 0.30 points) and the 2 kOhm one between 6.47 and 7.45 %, with settling within 5.87 ns (`signoff sim bench/outside_ci_wells.toml step --corner ss_bcs_hot --samples 30 --at tmax=10p` on commit d2b4414, whose draws are those of the row's 30 samples). This run set the compensation of the drawn core, R_cc beside Cc and the 2.4 kOhm R_zf, as the design failure notes record.
 
 ## Before the core was drawn
 
