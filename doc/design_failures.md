@@ -136,4 +136,4 @@ The figures come from `signoff sim bench/outside_ci_wells.toml step --corner ss_
 |---|---|---|
 | The build of a planted fault failed in a whole run of `signoff/tia.toml` on the working tree of commit 856f9b1 | The kit's PCell library writes and deletes a temporary file while it loads, and another process on the machine loaded the same library at that moment. The project draws one layout at a time. | The faults were built and caught in the clean-clone CI runs of commits ffbbe39 and fda6b82. Since commit 8e3c108 each layout script gives the library a temporary folder of its own (`layout/primitives.py`), so scripts can run at once. |
 | The model bench gave no value at any corner in the clean-clone CI run of commit ffbbe39, so `signoff/tia.toml` ended SIGNOFF FAIL while every other row was met | The bench's command simulates the cells that its `cell` key lists, through $SIGNOFF_NETLIST, and tia_top now instantiates dcc and sink, which that list lacked ("unknown subckt: xdut.xsink"). The benches that were run one at a time while designing did not include the model bench. | The model bench lists tia_core, bias, dcc and sink (commit fda6b82). |
-| dcc_settle gave no value at slow_cold in the clean-clone CI run of commit 055de43 (timestep too small at 0.68 us of the 5 kOhm power-up, on the well junction at in) | The bench photodiode was a current source with no junction of its own, so its 100 uA charged in to 12.8 V while the supply ramped, into the edge breakdown of the well junctions there. Which shunt let the transient through depended on the netlist: 1 TOhm stalled it before, 1000 TOhm after R_zf changed. | The photodiode fixture has its forward junction, so the anode stays within a diode drop of its cathode. dcc_settle then runs at every corner and reads 43.9, 44.2, 51.6 and 43.0 us, as in the CI run of commit c633b13 (`signoff sim signoff/tia.toml dcc_settle` on the working tree of the fix). |
+| dcc_settle gave no value at slow_cold in the clean-clone CI run of commit 055de43 (timestep too small at 0.68 us of the 5 kOhm power-up, on the well junction at in) | The bench photodiode is a current source with no junction of its own, so its 100 uA charged in to 12.8 V while the supply ramped, into the edge breakdown of the well junctions there. Which shunt let the transient through depended on the netlist: 1 TOhm stalled it before, 1000 TOhm after R_zf changed. | dcc_settle gives the photodiode its forward junction, so the anode stays within a diode drop of its cathode, and reads 43.9, 44.2, 51.6 and 43.0 us, as in the CI run of commit c633b13 (`signoff sim signoff/tia.toml dcc_settle` on the working tree of the fix). The same junction in the shared fixture (commit 50d4c5e) broke the operating point of dcc_wcap at slow_cold in the next CI run, so the other benches, whose anode stays below vpd, keep the fixture without it. |
