@@ -60,36 +60,36 @@ rssi reads the sink current, which is the average photocurrent plus the amplifie
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit c633b13 (`bash .ci/run` with an empty HOME, 14 min 38 s of wall time on 8 cores), in which every bench of `signoff/tia.toml` simulated the four cells as Magic extracted them ("extracted"). The rows of the specification run with dcc_en low, and those of the cancellation loop with dcc_en high. Offset, supply rejection, dcc_vos, dcc_psrr and rssi_err are the worst of 20 fixed-seed mismatch samples at each corner. Where a row covers both gain settings, the figure is the worse one. Figures in bold miss their limit: the two stretch rows gate nothing, and rssi_err is listed in `signoff/pending`.
+Every figure below comes from the clean-clone CI run of commit 61583a2 (`bash .ci/run` with an empty HOME, 21 min 14 s of wall time on 8 cores), in which every bench of `signoff/tia.toml` simulated the four cells as Magic extracted them ("extracted"). The rows of the specification run with dcc_en low, and those of the cancellation loop with dcc_en high. Offset, supply rejection, dcc_vos, dcc_psrr and rssi_err are the worst of 20 fixed-seed mismatch samples at each corner. Where a row covers both gain settings, the figure is the worse one. Figures in bold miss their limit: the two stretch rows gate nothing, and rssi_err is listed in `signoff/pending`.
 
 | Figure | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
 | ratio of 5 kOhm to 2 kOhm at 1 MHz | 2.425 to 2.575 | extracted | 2.498 | 2.499 | 2.496 | 2.496 |
-| bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 192.7 | 145.6 | 140.1 | 248.0 |
-| bandwidth, 5 kOhm (MHz) | at least 120 | extracted | 178.6 | 137.5 | 133.7 | 227.2 |
-| input-referred noise, 5 kOhm (nA rms) | at most 100 | extracted | 80.3 | 69.0 | 85.4 | 89.2 |
-| settling to 1 %, 2 kOhm (ns) | at most 15 | extracted | 4.72 | 4.90 | 4.71 | 4.80 |
-| settling to 1 %, 5 kOhm (ns) | at most 15 | extracted | 5.33 | 4.90 | 4.61 | 5.19 |
-| overshoot, 2 kOhm (%) | at most 10 | extracted | 1.39 | 0.03 | 0.14 | 7.67 |
-| overshoot, 5 kOhm (%) | at most 10 | extracted | 1.90 | 0.04 | 0.72 | 8.19 |
+| bandwidth, 2 kOhm (MHz) | at least 120 | extracted | 190.8 | 142.0 | 136.8 | 250.3 |
+| bandwidth, 5 kOhm (MHz) | at least 120 | extracted | 176.6 | 132.0 | 129.6 | 232.1 |
+| input-referred noise, 5 kOhm (nA rms) | at most 100 | extracted | 80.4 | 69.2 | 85.6 | 89.3 |
+| settling to 1 %, 2 kOhm (ns) | at most 15 | extracted | 3.45 | 5.65 | 5.47 | 4.60 |
+| settling to 1 %, 5 kOhm (ns) | at most 15 | extracted | 3.96 | 6.29 | 5.93 | 4.77 |
+| overshoot, 2 kOhm (%) | at most 10 | extracted | 0.12 | 0.03 | 0.03 | 5.92 |
+| overshoot, 5 kOhm (%) | at most 10 | extracted | 0.04 | 0.03 | 0.04 | 5.18 |
 | 10 MHz supply rejection (dB) | at least 30 | extracted | 51.5 | 41.9 | 40.7 | 46.2 |
 | differential offset, 5 kOhm (mV) | at most 40 | extracted | 18.4 | 19.2 | 19.0 | 17.2 |
 | power at 3.3 V, 27 C (mW) | at most 20 | extracted | 4.56 |  |  |  |
-| PRBS7 eye at the limiting stage (%) | at least 50 | extracted | 97.6 | 97.7 | 97.4 | 95.6 |
-| worst phase margin of four loops (deg) | at least 45 | extracted | 66.3 | 69.1 | 67.4 | 61.0 |
-| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.3 | **-39.4** | -62.3 |
-| noise, stretch (nA rms) | at most 70 | extracted | **80.3** | 69.0 | **85.4** | **89.2** |
-| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.77 | 1.76 | 1.71 | 2.31 |
-| 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 178.3 | 137.0 | 133.4 | 227.5 |
+| PRBS7 eye at the limiting stage (%) | at least 50 | extracted | 97.9 | 96.9 | 96.3 | 96.2 |
+| worst phase margin of four loops (deg) | at least 45 | extracted | 68.8 | 72.1 | 70.2 | 62.8 |
+| THD, 100 uA pp at 10 MHz (dBc), stretch | at most -40 | extracted | -58.9 | -41.4 | **-39.5** | -62.3 |
+| noise, stretch (nA rms) | at most 70 | extracted | **80.4** | 69.2 | **85.6** | **89.3** |
+| model bandwidth error, worse code (%) | at most 10 | model against extracted | 1.12 | 1.04 | 0.84 | 1.64 |
+| 5 kOhm bandwidth of the core alone (MHz) | at least 120 | extracted | 175.9 | 131.3 | 129.1 | 232.4 |
 | least V_DS - V_DS,sat, project row (mV) | at least 100 | schematic | 178 | 161 | 119 | 124 |
 
 | Figure, cancelling mode | Limit | Source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
 | dcc_range: largest average current with `outp - outn` within 40 mV (uA) | at least 250 | extracted | 1000 | 1000 | 816 | 1000 |
 | dcc_hp: low corner at 20 and 250 uA (kHz) | at most 30 | extracted | 20.3 | 20.8 | 16.9 | 19.5 |
-| dcc_bw: bandwidth at 100 uA (MHz) | at least 120 | extracted | 178.1 | 136.7 | 132.9 | 226.6 |
-| dcc_eye: PRBS7 eye, 20 uA pp on 100 uA (%) | at least 50 | extracted | 97.9 | 98.2 | 98.0 | 96.2 |
-| dcc_noise: input-referred noise at 20 uA, 5 kOhm (nA rms) | at most 100 | extracted | 83.0 | 71.6 | 87.7 | 92.0 |
+| dcc_bw: bandwidth at 100 uA (MHz) | at least 120 | extracted | 175.7 | 131.1 | 128.9 | 231.1 |
+| dcc_eye: PRBS7 eye, 20 uA pp on 100 uA (%) | at least 50 | extracted | 98.4 | 97.5 | 96.9 | 96.8 |
+| dcc_noise: input-referred noise at 20 uA, 5 kOhm (nA rms) | at most 100 | extracted | 83.1 | 71.7 | 87.9 | 92.1 |
 | dcc_vos: residual `outp - outn` at 0 and 100 uA (mV) | at most 40 | extracted | 18.4 | 19.2 | 19.0 | 17.2 |
 | dcc_psrr: 10 MHz supply rejection at 100 uA (dB) | at least 30 | extracted | 41.6 | 41.8 | 41.4 | 38.8 |
 | dcc_settle: acquisition after power-up, to 250 uA and to 20 uA (us) | at most 200 | extracted | 43.9 | 44.2 | 51.6 | 43.0 |
@@ -105,7 +105,7 @@ Every figure below comes from the clean-clone CI run of commit c633b13 (`bash .c
 
 dcc_range sweeps the average current up to 1 mA, four times the row, so 1000 is the end of the sweep, a lower bound. The headroom row is judged on the schematic in `signoff/tia_headroom.toml`, because its bench probes devices by name. The specification asks for supply rejection, offset and power on the schematic; they are taken here on the extracted netlist, which holds those rows to the same limits.
 
-In that run `signoff/tia.toml` ended SIGNOFF OPEN, with rssi_err the one failing row and listed in `signoff/pending`, and its three planted faults caught (the swapped switches by the ratio row, Cc at twice its area by bw_2k and the OTA's inputs swapped by dcc_pm on the extracted dcc block). `signoff/tia_core.toml`, `sink.toml`, `dcc.toml`, `bias.toml` and `tia_headroom.toml` ended SIGNOFF PASS, with the planted layout slips of the core, the sink pair and the bias block caught. The run took 5557 s of user time against 11041 s for commit 85ddd14 on the same machine (50 %), and its longest run, function at slow_hot, 233 s (`doc/ci_time.md`).
+In that run `signoff/tia.toml` ended SIGNOFF OPEN, with rssi_err the one failing row and listed in `signoff/pending`, and its three planted faults caught (the swapped switches by the ratio row, Cc at twice its area by bw_2k and the OTA's inputs swapped by dcc_pm on the extracted dcc block). `signoff/tia_core.toml`, `sink.toml`, `dcc.toml`, `bias.toml` and `tia_headroom.toml` ended SIGNOFF PASS, with the planted layout slips of the core, the sink pair and the bias block caught. The run took 7944 s of user time, and its longest run, function at slow_cold, 312 s. That machine is slower than the one that measured commits 85ddd14 and c633b13: there the CI run of commit 48becee, which simulates the netlist of c633b13, took 22 min 28 s and 8475 s of user time, so this commit takes 94 % of its CPU time (`doc/ci_time.md`).
 
 `doc/row_moves.md` gives how each locked row moved from the first version to this run, and why.
 

@@ -44,7 +44,7 @@ Every CI setting holds its tolerance. dcc_settle moved by 0.18 us between the tw
 
 ## Times
 
-All runs below are `bash .ci/run` on a clean clone with an empty HOME, timed by `/usr/bin/time`, on this session's 8-core machine. The run of commit 85ddd14 ran at low priority beside other work, so its wall time is longer than it would be alone; its user time is what the budget is set against.
+All runs below are `bash .ci/run` on a clean clone with an empty HOME, timed by `/usr/bin/time`, on one 8-core machine. The run of commit 85ddd14 ran at low priority beside other work, so its wall time is longer than it would be alone; its user time is what the budget is set against.
 
 | Commit | What changed | Wall time | User time | Verdict |
 |---|---|---|---|---|
@@ -55,3 +55,14 @@ All runs below are `bash .ci/run` on a clean clone with an empty HOME, timed by 
 | c633b13 | 1 TOhm shunt, 1000 TOhm in dcc_settle alone | 14 min 38 s | 5557 s (50 %) | tia OPEN (rssi_err listed), every other configuration PASS |
 
 The budget is at most 60 % of 11041 s, that is 6625 s, at most 30 minutes of wall time and at most 6 minutes a run. Commit c633b13 meets all three: 50 % of the CPU time, 14 min 38 s of wall time, and 233 s for its longest run (function at slow_hot). Before the shunt the longest runs were the PRBS7 decks at slow_cold (dcc_eye 512 s of wall time in the run of commit 97a485a). With all four cells extracted an operating point costs about twice what it did, and the shunt decides how fast it converges, so the CPU time follows the shunt. 
+
+The runs below were made on another 8-core machine, with bash's `time`, each alone. Commit 48becee simulates the netlist of commit c633b13 and gives every figure of its CI run, so it sets this machine against the one above.
+
+| Commit | What changed | Wall time | User time | Verdict |
+|---|---|---|---|---|
+| 48becee | none since c633b13 (documents) | 22 min 28 s | 8475 s | tia OPEN (rssi_err listed), every other configuration PASS |
+| 055de43 | R_zf of 2.4 kOhm | 20 min 7 s | 7481 s | tia FAIL: dcc_settle at slow_cold (power-up transient stalled); rssi_err listed |
+| 50d4c5e | the photodiode's forward junction in the shared fixture | stopped after about 14 min | | dcc FAIL: dcc_wcap at slow_cold (operating point not solved) |
+| 61583a2 | the junction in dcc_settle alone | 21 min 14 s | 7944 s (94 % of 48becee) | tia OPEN (rssi_err listed), every other configuration PASS |
+
+On this machine commit 61583a2 keeps the wall time under 30 minutes, and its longest run, function at slow_cold, took 312 s, against 333 s for function at fast_hot in the run of 48becee. Its CPU time is 94 % of that of commit 48becee, whose netlist (that of c633b13) took 50 % of the CPU time of commit 85ddd14 on the first machine. Commit 85ddd14 was not run on this machine, so the budget's ratio is not measured here.

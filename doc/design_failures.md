@@ -128,7 +128,7 @@ The figures come from `signoff sim bench/outside_ci_wells.toml step --corner ss_
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The 5 kOhm step at ss_bcs_hot (ss MOS, bcs passives, 3.0 V, 85 C) overshot by 10.41 % with the inner well junctions, against 10 %. The records gave 9.56 %, made before the sink pair and the dcc block joined tia_top, and CI runs the step at its four corners without the inner junctions. | Slow MOS raise R_X and fast passives raise the crossover, so the X pole sits closest to the crossover there. The sink pair and its route add about 27 fF at in and the dcc block about 22 fF at each W, which took 0.57 and 0.22 points of overshoot in the ac runs. | R_zf is 2.4 kOhm, 0.7 um wide at the same length, which moves the zero from about 560 to 390 MHz: 7.65 % in the step. In the ac runs the overshoot fell from 10.2 to 7.4 % for 2.7 % of bandwidth at slow_hot, while a larger C_Zf cost about four times the bandwidth for the same damping. The row overshoot_5k_wells judges the case in `make wells`. |
+| The 5 kOhm step at ss_bcs_hot (ss MOS, bcs passives, 3.0 V, 85 C) overshot by 10.41 % with the inner well junctions, against 10 %. The records gave 9.56 %, made before the sink pair and the dcc block joined tia_top, and CI runs the step at its four corners without the inner junctions. | Slow MOS raise R_X and fast passives raise the crossover, so the X pole sits closest to the crossover there. The sink pair and its route add about 27 fF at in and the dcc block about 22 fF at each W. In the ac runs another 27 fF at in added 0.57 points of overshoot and another 22 fF at outn 0.22 points. | R_zf is 2.4 kOhm, 0.7 um wide at the same length, which moves the zero from about 560 to 390 MHz: 7.65 % in the step. In the ac runs the overshoot fell from 10.2 to 7.4 % for 2.7 % of bandwidth at slow_hot, while a larger C_Zf cost about four times the bandwidth for the same damping. The row overshoot_5k_wells judges the case in `make wells`. |
 
 ## Sign-off runs
 

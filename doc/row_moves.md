@@ -55,3 +55,24 @@ The figures come from the CI run of commit 85ddd14, run again on this machine be
 | dcc_pm | 83.0, 82.9, 83.8, 82.9 | 81.3, 81.3, 82.3, 81.2 | the wiring on the OTA's mirror nodes |
 | dcc_off | 0.0000, 0.0000, 0.0001, 0.0026 | 0.0006, 0.0004, 0.0007, 0.0038 |  |
 | rssi_err | 8.76, 7.51, 7.47, 9.96 | 11.47, 10.78, 10.37, 11.96 | the redraw of the samples; the cascode removed the copy's systematic error |
+
+## From all four cells drawn to the 2.4 kOhm R_zf
+
+The figures come from the clean-clone CI runs of commits c633b13 and 61583a2. Between them R_zf went from 1.67 to 2.4 kOhm, which moves the zero of C_Zf from about 560 to 390 MHz and damps both loops more (`doc/design_failures.md`, Damping at the crossings), and dcc_settle gave its photodiode a forward junction. Rows not listed kept every printed digit: ratio, psrr, offset, power, dcc_range, dcc_hp, dcc_vos, dcc_psrr, dcc_settle, dcc_pm, dcc_off and rssi_err.
+
+| Row | c633b13: tt, slow_cold, slow_hot, fast_hot | 61583a2 | Why |
+|---|---|---|---|
+| bw_2k | 192.7, 145.6, 140.1, 248.0 | 190.8, 142.0, 136.8, 250.3 | the lower zero damps the loops more, which lowers the bandwidth at the slow corners and raises it at fast_hot |
+| bw_5k | 178.6, 137.5, 133.7, 227.2 | 176.6, 132.0, 129.6, 232.1 | the same |
+| noise | 80.3, 69.0, 85.4, 89.2 | 80.4, 69.2, 85.6, 89.3 | the larger R_zf (0.11 nA at fast_hot in the ac and noise runs made while choosing it) |
+| settle_2k | 4.72, 4.90, 4.71, 4.80 | 3.45, 5.65, 5.47, 4.60 | at tt the overshoot fell inside the 1 % band, so settling ends at the first entry; at the slow corners the slower rise |
+| settle_5k | 5.33, 4.90, 4.61, 5.19 | 3.96, 6.29, 5.93, 4.77 | the same |
+| overshoot_2k | 1.39, 0.03, 0.14, 7.67 | 0.12, 0.03, 0.03, 5.92 | the lower zero |
+| overshoot_5k | 1.90, 0.04, 0.72, 8.19 | 0.04, 0.03, 0.04, 5.18 | the same |
+| thd | -58.9, -41.3, -39.4, -62.3 | -58.9, -41.4, -39.5, -62.3 | at the last digit |
+| function | 97.6, 97.7, 97.4, 95.6 | 97.9, 96.9, 96.3, 96.2 | the lower bandwidth at the slow corners and the lower overshoot at fast_hot |
+| stability | 66.3, 69.1, 67.4, 61.0 | 68.8, 72.1, 70.2, 62.8 | the lower zero |
+| model_bw | 1.77, 1.76, 1.71, 2.31 | 1.12, 1.04, 0.84, 1.64 | the model bench fits the C_Zf branch with the new R_zf |
+| dcc_bw | 178.1, 136.7, 132.9, 226.6 | 175.7, 131.1, 128.9, 231.1 | as bw_5k |
+| dcc_eye | 97.9, 98.2, 98.0, 96.2 | 98.4, 97.5, 96.9, 96.8 | as function |
+| dcc_noise | 83.0, 71.6, 87.7, 92.0 | 83.1, 71.7, 87.9, 92.1 | as noise |
