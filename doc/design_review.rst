@@ -604,7 +604,8 @@ c633b13 ("the CI run" below), ``make proofs`` on the same commit, or single-benc
        caught by the row.
      - the bias_ripple row and the fault vbpc_along_vss in CI
    * - F1
-     - With the sink and dcc loads, the 5 kOhm step at ss_bcs_hot with inner well junctions overshot 10.41 %.
+     - With sink and dcc loads, the extracted 5 kOhm step at ss_bcs_hot with inner well junctions
+       overshot 10.41 % (commit 3f7aec6).
      - misses overshoot_5k
-     - R_zf 2.4 kOhm, zero near 390 MHz: 7.65 % (``make wells``, commit d2b4414).
+     - R_zf 2.4 kOhm, zero near 390 MHz: 7.65 % extracted (commit d2b4414).
      - row ``overshoot_5k_wells`` (``make wells``)

@@ -187,6 +187,8 @@ These runs are too long for CI or serve design work. Each writes its record in `
 
 `make layout` runs the four scripts in `layout/` through `klayout -zz -r`. Each places the kit's PCells, straps them by hand-written coordinates, stops if a PCell comes out at the wrong size and writes `build/layout/CELL.gds`. `doc/layout.md` describes each cell's floorplan and matching. In tia_top the sink row sits 2 um below the core, the dcc block 2 um below the sink row and the bias block over the core's left end, and the wire loads of the routes between them are taken from that floorplan.
 
+The wiring is the sum of the capacitors that Magic extracts in each cell, from the layouts of commit d2b4414 that the pictures show.
+
 | Cell | Size (um) | Wiring, extracted (fF) |
 |---|---|---|
 | tia_core | 148.9 x 81.1 | 1015.3 |

@@ -44,7 +44,7 @@ The table below is the run of `make crossings` on commit d2b4414: ac, step and l
 | worst phase margin (deg) | 68.9 | 72.1 | 70.2 | 62.8 | 63.0 | 70.0 | 69.2 | 61.9 | 74.2 | at least 45 |
 | least V_DS - V_DS,sat (mV), schematic | 178 | 161 | 119 | 124 | 131 | 174 | 154 | 128 | 118 | at least 100 |
 
-Every row holds at every crossing. The step runs at the 50 ps of CI here, which reads up to 0.1 point of overshoot high. The 5 kOhm loop is least damped at ss_bcs_hot, where slow MOS raise R_X and fast passives raise the crossover: 6.98 % of overshoot, and 7.65 % with the n-well junctions of the inner nodes as well (`make wells` on the same commit, in the record of the well junctions). The bandwidth is lowest at slow_hot, 129.6 MHz at 5 kOhm. C_Zf sets that bandwidth, and R_zf the damping at ss_bcs_hot, at about a quarter of the bandwidth that C_Zf would cost for the same damping.
+Every row holds at every crossing. The step runs at the 50 ps of CI here, which reads up to 0.1 point of overshoot high. The 5 kOhm loop is least damped at ss_bcs_hot, where slow MOS raise R_X and fast passives raise the crossover: 6.98 % of overshoot, and 7.65 % with the n-well junctions of the inner nodes as well (`make wells` on the same commit, in the record of the well junctions). The bandwidth is lowest at slow_hot, 129.6 MHz at 5 kOhm. C_Zf sets that bandwidth, and R_zf the damping at ss_bcs_hot, at about a quarter of the bandwidth that C_Zf would cost for the same damping (ac runs on the extracted decks while R_zf was chosen, `doc/design_failures.md`).
 
 ## The model at the crossings
 

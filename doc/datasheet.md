@@ -166,4 +166,4 @@ The short benches were also run outside CI at five crossings of the ranges, on t
 
 ## Limits of this version
 
-The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. Since that run the sink pair, the dcc block and the bias block have been drawn, every bench simulates all four cells extracted, and R_zf has grown from 1.67 to 2.4 kOhm, which took 1.3 to 2.6 points of overshoot off fast_hot and 3 to 4 % of bandwidth off the slow corners. The README gives the figures of the latest CI run on that netlist, where rssi_err misses its 10 % at some corners, and `signoff/pending` lists it with its cause. At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.
+The figures of the specification's rows come from the extracted core, with capacitance but no wire resistance, and with the n-well junctions at X and W added as diodes, because the extraction leaves them out. The headroom row and the 200-sample offset run come from the schematic. The stretch rows for noise (70 nA) and THD (-40 dBc) are missed at some corners, and the model's split of the OFCC noise is ill-posed. All of these are listed in `signoff/pending`. Since that run the sink pair, the dcc block and the bias block have been drawn, every bench simulates all four cells extracted, and R_zf has grown from 1.67 to 2.4 kOhm, which took 1.8 (2 kOhm) and 3.0 points (5 kOhm) of overshoot off fast_hot and 2.4 to 4.0 % of bandwidth off the slow corners (extracted, clean-clone CI runs of commits c633b13 and 61583a2). The README gives the figures of the latest CI run on that netlist, where rssi_err misses its 10 % at some corners, and `signoff/pending` lists it with its cause. At 1 pF of photodiode capacitance the 5 kOhm overshoot reaches 17 % at fast_hot on the extracted core (doc/model_records.md), so the front end is specified for the 0.5 pF photodiode alone.

@@ -58,7 +58,7 @@ The figures come from the CI run of commit 85ddd14, run again on this machine be
 
 ## From all four cells drawn to the 2.4 kOhm R_zf
 
-The figures come from the clean-clone CI runs of commits c633b13 and 61583a2. Between them R_zf went from 1.67 to 2.4 kOhm, which moves the zero of C_Zf from about 560 to 390 MHz and damps both loops more (`doc/design_failures.md`, Damping at the crossings), and dcc_settle gave its photodiode a forward junction. Rows not listed kept every printed digit: ratio, psrr, offset, power, dcc_range, dcc_hp, dcc_vos, dcc_psrr, dcc_settle, dcc_pm, dcc_off and rssi_err.
+The figures come from the clean-clone CI runs of commits c633b13 and 61583a2, both with all four cells extracted. Between them R_zf went from 1.67 to 2.4 kOhm, which moves the zero of C_Zf from about 560 to 390 MHz and damps both loops more (`doc/design_failures.md`, Damping at the crossings), and dcc_settle gave its photodiode a forward junction. Rows not listed kept every printed digit: ratio, psrr, offset, power, dcc_range, dcc_hp, dcc_vos, dcc_psrr, dcc_settle, dcc_pm, dcc_off and rssi_err.
 
 | Row | c633b13: tt, slow_cold, slow_hot, fast_hot | 61583a2 | Why |
 |---|---|---|---|
