@@ -28,6 +28,7 @@ vpdbias vpd 0 {vpd}
 
 * photodiode, 100 uA from the start, 250 uA from 300 us, 20 uA from 600 us
 xpd in vpd drive photodiode ipk=250u
+vdrive drive 0 pwl(0 0.4 300u 0.4 300.1u 1 600u 1 600.1u 0.08)
 
 * forward junction of the photodiode
 * While the supply ramps, the fixture's current source alone would charge in toward the breakdown of the
@@ -35,7 +36,6 @@ xpd in vpd drive photodiode ipk=250u
 * below vpd, and this diode in their fixture broke the operating point of dcc_wcap at slow_cold.
 dpdforward in vpd dphotodiode
 .model dphotodiode d is=1e-14 n=1 cjo=0 $ capacitance in the fixture, reverse current under 0.1 nA at 85 C
-vdrive drive 0 pwl(0 0.4 300u 0.4 300.1u 1 600u 1 600.1u 0.08)
 
 .control
 shell rm -f dcc_settle.raw

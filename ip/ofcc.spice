@@ -42,7 +42,7 @@ xncc zc vbnc knc vss sg13_hv_nmos w=1u l=0.45u ng=1 $ quarter cascode
 * The series resistor puts a zero near 390 MHz, close to the X pole, which it partly cancels. The 5 kOhm loop
 * is least damped with slow MOS and fast passives (ss_bcs_hot), where R_X is high and the crossover too.
 * Its rppd and cap_cmim follow the corners of R_F and C_Zf, so the zero stays near a fixed multiple of the crossover.
-xrzf z zf vss rppd w=0.7u l=6.38u b=0 $ 2.4 kOhm, sets the damping at ss_bcs_hot with the sink and dcc loads on X and W, narrow so its drawn length stays
+xrzf z zf vss rppd w=0.7u l=6.38u b=0 $ 2.4 kOhm, sets the damping at ss_bcs_hot, 0.7 um wide so its length and plate via stay
 xczf zf vss cap_cmim w=10.6u l=10.6u $ 170 fF, sets bw_5k at slow_hot on the extracted core
 
 * W buffer followers
