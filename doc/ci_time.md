@@ -40,7 +40,7 @@ Each row compares the bench at its earlier setting with the CI setting, both at 
 | dcc_settle (us) | 42.867 | 43.046 | 42.681 against 42.679 | 0.1 us |
 | rssi_err, worst of 20 samples (%) | 11.956 | 11.950 | 2.4239 against 2.4239 (one sample) | 0.05 point |
 
-Every CI setting holds its tolerance. dcc_settle moved by 0.18 us between the two commits, but on one netlist the step changed it by 0.002 us.
+Every CI setting holds its tolerance. dcc_settle moved by 0.18 us between the two commits, but on one netlist the step changed it by 0.002 us. With the 2.4 kOhm R_zf the step bench at 10 ps (`signoff sim signoff/tia.toml step --corner fast_hot --at tmax=10p` on commit 61583a2) gives 4.597 and 4.771 ns of settling and 5.850 and 5.117 % of overshoot (2 and 5 kOhm), against 4.598, 4.772 ns and 5.920, 5.179 % at 50 ps in the clean-clone CI run of that commit, all extracted, within the tolerances.
 
 ## Times
 
