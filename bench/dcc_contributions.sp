@@ -6,7 +6,7 @@
 .include loads.spice
 
 .param vdd=3.3 vdd_ls=3.3 vpd=3.3
-.param on2k=0 on5k=1 ondcc=1
+.param on2k=0 on5k=1 ondcc=1 iavg=20u
 
 * front end
 xdut in outn outp zcm zcr rssi sel2k sel5k dcc_en iref vpd vdd 0 tia_top
@@ -17,8 +17,8 @@ vsup vdd 0 {vdd}
 vls vdd_ls 0 {vdd_ls}
 vpdbias vpd 0 {vpd}
 
-* photodiode, 20 uA average, 1 A per volt of drive
-xpd in vpd drive photodiode ipk=1 iavg=20u
+* photodiode, 20 uA average (iavg), 1 A per volt of drive
+xpd in vpd drive photodiode ipk=1 iavg={iavg}
 vdrive drive 0 0 ac 1
 
 .control
