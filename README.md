@@ -92,7 +92,7 @@ Every figure below comes from the clean-clone CI run of commit 61583a2 (`bash .c
 | dcc_noise: input-referred noise at 20 uA, 5 kOhm (nA rms) | at most 100 | extracted | 83.1 | 71.7 | 87.9 | 92.1 |
 | dcc_vos: residual `outp - outn` at 0 and 100 uA (mV) | at most 40 | extracted | 18.4 | 19.2 | 19.0 | 17.2 |
 | dcc_psrr: 10 MHz supply rejection at 100 uA (dB) | at least 30 | extracted | 41.6 | 41.8 | 41.4 | 38.8 |
-| dcc_settle: acquisition after power-up, to 250 uA and to 20 uA (us) | at most 200 | extracted | 43.9 | 44.2 | 51.6 | 43.0 |
+| dcc_settle: acquisition within 40 mV after power-up at 100 uA and after steps to 250 uA and to 20 uA (us) | at most 200 | extracted | 43.9 | 44.2 | 51.6 | 43.0 |
 | dcc_pm: phase margin of the loop at 20 and 250 uA (deg) | at least 60 | extracted | 81.3 | 81.3 | 82.3 | 81.2 |
 | dcc_off: sink current with both selects low, dcc_en high (uA) | at most 0.1 | extracted | 0.0006 | 0.0004 | 0.0007 | 0.0038 |
 | rssi_err: tracking error of rssi from 10 to 250 uA (%) | at most 10 | extracted | **11.47** | **10.78** | **10.37** | **11.96** |

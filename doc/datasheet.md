@@ -95,9 +95,9 @@ Figures in bold miss a stretch row, which gates nothing. The model rows are the 
 
 ## Cancelling mode
 
-With dcc_en high and a gain selected, the average photocurrent is returned to vss by a sink at `in`, and `outp - outn` carries the signal alone. The OTA of the dcc block senses outn and outp through 48 kOhm resistors and integrates their difference on C_I (10 pF of cap_cmim) into vi. vi drives ten sink units at `in`, each an nmos with 5.2 kOhm of rppd at its source, until the sink carries the average current; ten equal units at the replica's X, with their gates at vss, give the replica the same capacitance. The transimpedance becomes a band-pass whose low corner rises with the average current, from 6 to 8 kHz at 20 uA to 19 to 24 kHz at 250 uA (f_hp = R_F g_s gm_I / (2 pi C_I), with g_s the degenerated sink's transconductance). In the 2 kOhm code the OTA carries four times the bias, which gives it 2.3 times the gm (1.56 against 0.67 uS at tt, schematic OTA, `make dcc-budgets` on commit 92bef0c), so the corner is about the same in both codes.
+With dcc_en high and a gain selected, the average photocurrent is returned to vss by a sink at `in`, and `outp - outn` carries the signal alone. The OTA of the dcc block senses outn and outp through 48 kOhm resistors and integrates their difference on C_I (10 pF of cap_cmim) into vi. vi drives ten sink units at `in`, each an nmos with 5.2 kOhm of rppd at its source, until the sink carries the average current; ten equal units at the replica's X, with their gates at vss, give the replica the same capacitance. The transimpedance becomes a band-pass whose low corner, f_hp = R_F g_s gm_I / (2 pi C_I) with g_s the degenerated sink's transconductance, rises with the average current, from 6 to 8 kHz at 20 uA to about 17 to 21 kHz at 250 uA (dcc_hp in the README's Results, where the loop is extracted too). In the 2 kOhm code the OTA carries four times the bias, which gives it 2.3 times the gm (1.56 against 0.67 uS at tt, schematic OTA, `make dcc-budgets` on commit 92bef0c), so the corner is about the same in both codes.
 
-Each side of the OTA is a follower and a long device that share a source. At rest the long device carries about a 140th of the bias, which sets a small gm for a low corner, and at full input it carries the whole bias (2 uA, 8 uA at 2 kOhm), so vi slews at 65.8 mV/us or more at full input (schematic loop on the extracted core, `make dcc-budgets` on commit 92bef0c) and the loop acquires within 48 us (dcc_settle in the CI run named under Performance) after power-up or a step between 20 and 250 uA.
+Each side of the OTA is a follower and a long device that share a source. At rest the long device carries about a 140th of the bias, which sets a small gm for a low corner, and at full input it carries the whole bias (2 uA, 8 uA at 2 kOhm), so vi slews at 65.8 mV/us or more at full input (schematic loop on the extracted core, `make dcc-budgets` on commit 92bef0c). After power-up with 100 uA, and after a step between 20 and 250 uA, outp - outn comes within 40 mV of its end value in the time that dcc_settle gives. After power-up with a weak average photocurrent, such as 20 uA, acquisition takes longer than 48 us, because the OTA sees only the small uncancelled output and charges C_I slowly until vi reaches the sink's threshold.
 
 `rssi` sources a tenth of the sink current: a copy unit, one unit of the sink, feeds a pmos mirror. The loop nulls `outp - outn` to the OTA's offset rather than the net current at X, so rssi reads the average photocurrent plus the amplifier's offset over R_F (by the plan's estimate up to about 4 uA at 5 kOhm and 10 uA at 2 kOhm, for 20 mV of offset). It tracks the light within 10 % of reading above 60 uA and within 6 uA below, from 10 to 250 uA.
 
@@ -115,10 +115,12 @@ The figures come from the extracted core with the loop on the schematic, in the 
 | dcc_noise: input-referred noise at 20 uA, 5 kOhm (nA rms) | at most 100 | extracted | 82.9 | 71.6 | 87.5 | 91.9 |
 | dcc_vos: residual `outp - outn` at 0 and 100 uA (mV) | at most 40 | extracted | 18.4 | 18.8 | 18.8 | 17.4 |
 | dcc_psrr: 10 MHz supply rejection at 100 uA (dB) | at least 30 | extracted | 47.1 | 40.9 | 40.2 | 43.8 |
-| dcc_settle: acquisition after power-up, to 250 uA and to 20 uA (us) | at most 200 | extracted | 40.0 | 39.5 | 47.9 | 40.0 |
+| dcc_settle: acquisition within 40 mV after power-up at 100 uA and after steps to 250 uA and to 20 uA (us) | at most 200 | extracted | 40.0 | 39.5 | 47.9 | 40.0 |
 | dcc_pm: phase margin of the loop at 20 and 250 uA (deg) | at least 60 | extracted | 83.0 | 82.9 | 83.8 | 82.9 |
 | dcc_off: sink current with both selects low, dcc_en high (uA) | at most 0.1 | extracted | 0.00004 | 0.0000001 | 0.00007 | 0.0026 |
 | rssi_err: tracking error of rssi from 10 to 250 uA (%) | at most 10 | extracted | 8.76 | 7.51 | 7.47 | 9.96 |
+
+dcc_noise is taken at 20 uA. The loop adds noise that grows with the average current, and at 250 uA the input-referred noise at 5 kOhm exceeds 100 nA at fast_hot: 107.0 nA against 92.1 nA at 20 uA (extracted, `signoff sim signoff/tia.toml dcc_noise --corner fast_hot --at iavg=20u,250u` on commit cb6fb5b; the other corners were not run at 250 uA). The dcc block's share, its OTA's noise above all, grows most, from 14.8 to 48.6 nA, because the loop passes that noise to the output below the low corner, which rises with the current; the sink's grows from 16.6 to 32.0 nA with its transconductance (schematic, fast_hot, `signoff sim bench/outside_ci_dcc.toml dcc_contributions --corner fast_hot --schematic --at iavg=20u,250u` on commit 6f002fe).
 
 dcc_range sweeps up to 1 mA; where `outp - outn` stays within 40 mV to the end, the figure is the end of the sweep, a lower bound. The budgets of the loop (slew, headroom, capacitance at the ports, noise shares, offset, supply current) are in `doc/dcc_budgets.md`. The curves of the cancelling mode come later, with the loop in the model.
 
