@@ -26,9 +26,10 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 vls vdd_ls 0 {vdd_ls}
 vpdbias vpd 0 {vpd}
 
-* photodiode, 100 uA from the start, 250 uA from 300 us, 20 uA from 600 us
+* photodiode, 100 uA from the start (drive0 of 0.4), 250 uA from 300 us, 20 uA from 600 us
+.param drive0=0.4
 xpd in vpd drive photodiode ipk=250u
-vdrive drive 0 pwl(0 0.4 300u 0.4 300.1u 1 600u 1 600.1u 0.08)
+vdrive drive 0 pwl(0 {drive0} 300u {drive0} 300.1u 1 600u 1 600.1u 0.08)
 
 * forward junction of the photodiode
 * While the supply ramps, the fixture's current source alone would charge in toward the breakdown of the
