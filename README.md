@@ -105,7 +105,7 @@ Every figure below comes from the clean-clone CI run of commit 61583a2 (`bash .c
 
 dcc_range sweeps the average current up to 1 mA, four times the row, so 1000 is the end of the sweep, a lower bound. The headroom row is judged on the schematic in `signoff/tia_headroom.toml`, because its bench probes devices by name. The specification asks for supply rejection, offset and power on the schematic; they are taken here on the extracted netlist, which holds those rows to the same limits.
 
-In that run `signoff/tia.toml` ended SIGNOFF OPEN, with rssi_err the one failing row and listed in `signoff/pending`, and its three planted faults caught (the swapped switches by the ratio row, Cc at twice its area by bw_2k and the OTA's inputs swapped by dcc_pm on the extracted dcc block). `signoff/tia_core.toml`, `sink.toml`, `dcc.toml`, `bias.toml` and `tia_headroom.toml` ended SIGNOFF PASS, with the planted layout slips of the core, the sink pair and the bias block caught. The run took 7944 s of user time, and its longest run, function at slow_cold, 312 s. That machine is slower than the one that measured commits 85ddd14 and c633b13: there the CI run of commit 48becee, which simulates the netlist of c633b13, took 22 min 28 s and 8475 s of user time, so this commit takes 94 % of its CPU time (`doc/ci_time.md`).
+In that run `signoff/tia.toml` ended SIGNOFF OPEN, with rssi_err the one failing row and listed in `signoff/pending`, and its three planted faults caught (the swapped switches by the ratio row, Cc at twice its area by bw_2k and the OTA's inputs swapped by dcc_pm on the extracted dcc block). `signoff/tia_core.toml`, `sink.toml`, `dcc.toml`, `bias.toml` and `tia_headroom.toml` ended SIGNOFF PASS, with the planted layout slips of the core, the sink pair and the bias block caught. The run took 7944 s of user time, and its longest run, function at slow_cold, 312 s. That machine is slower than the one that measured commits 85ddd14 and c633b13: there the CI run of commit 48becee, which simulates the netlist of c633b13, took 22 min 28 s and 8475 s of user time, so this commit takes 94 % of its CPU time (`doc/ci_time.md`). The clean-clone CI run of commit 587fbc3 on the same machine, whose netlists and bench settings are those of 61583a2, gave every figure above again, SIGNOFF OPEN for tia with rssi_err listed and SIGNOFF PASS for the rest, in 26 min 36 s of wall time and 10052 s of user time (127 % of 61583a2's), and its longest run, function at fast_hot, took 395 s, over the budget's 6 minutes a run; the same work cost a quarter more CPU time, so the machine, not the design, moved between the two runs.
 
 `doc/row_moves.md` gives how each locked row moved from the first version to this run, and why.
 

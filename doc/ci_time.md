@@ -64,5 +64,6 @@ The runs below were made on another 8-core machine, with bash's `time`, each alo
 | 055de43 | R_zf of 2.4 kOhm | 20 min 7 s | 7481 s | tia FAIL: dcc_settle at slow_cold (power-up transient stalled); rssi_err listed |
 | 50d4c5e | the photodiode's forward junction in the shared fixture | stopped after about 14 min | | dcc FAIL: dcc_wcap at slow_cold (operating point not solved) |
 | 61583a2 | the junction in dcc_settle alone | 21 min 14 s | 7944 s (94 % of 48becee) | tia OPEN (rssi_err listed), every other configuration PASS |
+| 587fbc3 | none since 61583a2 in the netlists or bench settings (dcc_noise and dcc_contributions take iavg as a parameter, 20 uA as before; documents) | 26 min 36 s | 10052 s (119 % of 48becee) | tia OPEN (rssi_err listed), every other configuration PASS |
 
-On this machine commit 61583a2 keeps the wall time under 30 minutes, and its longest run, function at slow_cold, took 312 s, against 333 s for function at fast_hot in the run of 48becee. Its CPU time is 94 % of that of commit 48becee, whose netlist (that of c633b13) took 50 % of the CPU time of commit 85ddd14 on the first machine. Commit 85ddd14 was not run on this machine, so the budget's ratio is not measured here.
+On this machine commit 61583a2 keeps the wall time under 30 minutes, and its longest run, function at slow_cold, took 312 s, against 333 s for function at fast_hot in the run of 48becee. Its CPU time is 94 % of that of commit 48becee, whose netlist (that of c633b13) took 50 % of the CPU time of commit 85ddd14 on the first machine. Commit 85ddd14 was not run on this machine, so the budget's ratio is not measured here. Commit 587fbc3 gave every figure of the run of 61583a2 again, yet took 127 % of its CPU time, and its longest run, function at fast_hot, took 395 s (from the run folder's times), over the budget's 6 minutes a run, and the tia configuration's spec check 1170 s. Nothing in the work changed, so this machine's speed varies by about a quarter from run to run, and on a slow run the longest run misses its 6 minutes while the wall time stays under 30 minutes.

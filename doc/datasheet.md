@@ -97,7 +97,7 @@ Figures in bold miss a stretch row, which gates nothing. The model rows are the 
 
 With dcc_en high and a gain selected, the average photocurrent is returned to vss by a sink at `in`, and `outp - outn` carries the signal alone. The OTA of the dcc block senses outn and outp through 48 kOhm resistors and integrates their difference on C_I (10 pF of cap_cmim) into vi. vi drives ten sink units at `in`, each an nmos with 5.2 kOhm of rppd at its source, until the sink carries the average current; ten equal units at the replica's X, with their gates at vss, give the replica the same capacitance. The transimpedance becomes a band-pass whose low corner, f_hp = R_F g_s gm_I / (2 pi C_I) with g_s the degenerated sink's transconductance, rises with the average current, from 6 to 8 kHz at 20 uA to about 17 to 21 kHz at 250 uA (dcc_hp in the README's Results, where the loop is extracted too). In the 2 kOhm code the OTA carries four times the bias, which gives it 2.3 times the gm (1.56 against 0.67 uS at tt, schematic OTA, `make dcc-budgets` on commit 92bef0c), so the corner is about the same in both codes.
 
-Each side of the OTA is a follower and a long device that share a source. At rest the long device carries about a 140th of the bias, which sets a small gm for a low corner, and at full input it carries the whole bias (2 uA, 8 uA at 2 kOhm), so vi slews at 65.8 mV/us or more at full input (schematic loop on the extracted core, `make dcc-budgets` on commit 92bef0c). After power-up with 100 uA, and after a step between 20 and 250 uA, outp - outn comes within 40 mV of its end value in the time that dcc_settle gives. After power-up with a weak average photocurrent, such as 20 uA, acquisition takes longer than 48 us, because the OTA sees only the small uncancelled output and charges C_I slowly until vi reaches the sink's threshold.
+Each side of the OTA is a follower and a long device that share a source. At rest the long device carries about a 140th of the bias, which sets a small gm for a low corner, and at full input it carries the whole bias (2 uA, 8 uA at 2 kOhm), so vi slews at 65.8 mV/us or more at full input (schematic loop on the extracted core, `make dcc-budgets` on commit 92bef0c). After power-up with 100 uA, and after a step between 20 and 250 uA, outp - outn comes within 40 mV of its end value in the time that dcc_settle gives. After power-up with a weak average photocurrent, such as 20 uA, acquisition takes longer than 48 us, because the OTA sees only the small uncancelled output and charges C_I slowly until vi reaches the sink's threshold: 96.7 us at 2 kOhm and 117.8 us at 5 kOhm at tt, against 43.9 and 29.1 us at 100 uA (extracted, `signoff sim signoff/tia.toml dcc_settle --corner tt --at drive0=0.4,0.08` on commit 5e79403; the other corners were not run with weak light).
 
 `rssi` sources a tenth of the sink current: a copy unit, one unit of the sink, feeds a pmos mirror. The loop nulls `outp - outn` to the OTA's offset rather than the net current at X, so rssi reads the average photocurrent plus the amplifier's offset over R_F (by the plan's estimate up to about 4 uA at 5 kOhm and 10 uA at 2 kOhm, for 20 mV of offset). It tracks the light within 10 % of reading above 60 uA and within 6 uA below, from 10 to 250 uA.
 
